@@ -1,0 +1,64 @@
+* Capacitive readout: one whole conversion from the solar cell at Cs 3.5 pF
+
+.include ../spice/capread_core.spice
+.include ../spice/cco.spice
+.include ../spice/edge_counter.spice
+.include ../spice/code_drivers.spice
+.include solar_cell.spice
+.include controller_cosim.spice
+.include bridge_delay.spice
+.include load_probe.spice
+
+.param vdd=0.5
+.param cs_value=3.5p
+
+* rail from the cell, through the supply meter
+* The storage capacitor starts charged, as after a dark spell with the readout idle, and both
+* loaded nodes start at 0 V so that the rings leave their equilibrium. The supply ramp is the
+* startup bench's.
+xcell rail 0 solar_cell voc={vdd} rise=1n
+vmeter rail core 0
+.ic v(rail)={vdd} v(xcell.junction)={vdd} v(cs)=0 v(xcore.cref)=0
+
+xcore core 0 cs code4 code3 code2 code1 code0 hold sigma done ahead vdd_ok capread_core
+
+* sensor and its lead
+rlead cs sensor 1k
+csensor sensor 0 {cs_value}
+
+xcontroller done ahead vdd_ok code4 code3 code2 code1 code0 hold sigma
++ n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid core 0 controller_cosim
+
+xprobe load_probe
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(core) i(vmeter) done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds
++ i(v.xprobe.vempty) i(v.xprobe.vfull) i(v.xprobe.vdummy) xprobe.empty
+
+* Run until the first conversion has published its fields, and a little after; the run is
+* bounded by the conversion. The step is capped at 50 ns, because longer steps stall the PSP
+* devices at the ring transitions.
+stop when v(valid) > 0.15
+tran 50n 200m
+delete all
+let settled = time[length(time) - 1] + 20u
+stop when time > settled
+resume
+
+let vdd = v(core)
+let supply = i(vmeter)
+wrdata conversion.dat vdd supply done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds
+
+* reference load as built
+meas tran probe_empty_a avg i(v.xprobe.vempty) from=2u to=8u
+meas tran probe_full_a avg i(v.xprobe.vfull) from=2u to=8u
+meas tran probe_dummy_a avg i(v.xprobe.vdummy) from=2u to=8u
+meas tran probe_slope_v_per_s deriv v(xprobe.empty) at=5u
+let sensor_pf = @csensor[capacitance] * 1e12
+print sensor_pf
+rusage totaltime
+.endc
+
+.end

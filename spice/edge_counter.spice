@@ -1,0 +1,62 @@
+* Edge counters and frame sequencer of kit cells, on the storage rail
+.subckt edge_counter clk_s clk_r hold sigma vdd_ok run_s run_r done ahead vdd vss
+
+* sensor counter, 5-bit ripple
+xs0 s0 s0_n clk_s s0_n reset_n vdd vss sg13g2_dfrbp_1
+xs1 s1 s1_n s0_n s1_n reset_n vdd vss sg13g2_dfrbp_1
+xs2 s2 s2_n s1_n s2_n reset_n vdd vss sg13g2_dfrbp_1
+xs3 s3 s3_n s2_n s3_n reset_n vdd vss sg13g2_dfrbp_1
+xs4 s4 s4_n s3_n s4_n reset_n vdd vss sg13g2_dfrbp_1
+
+* reference counter, 4-bit ripple; r3_n rises at the wrap, on the 16th edge
+xr0 r0 r0_n clk_r r0_n reset_n vdd vss sg13g2_dfrbp_1
+xr1 r1 r1_n r0_n r1_n reset_n vdd vss sg13g2_dfrbp_1
+xr2 r2 r2_n r1_n r2_n reset_n vdd vss sg13g2_dfrbp_1
+xr3 r3 r3_n r2_n r3_n reset_n vdd vss sg13g2_dfrbp_1
+
+* start park: each ring stops at its next edge after vdd_ok rises, until the first restart
+xreset_start reset_start vdd_ok vdd vss sg13g2_inv_1
+xstarted started reset_start start_request vdd vss sg13g2_nor2_1
+xstart_request start_request park_delayed started vdd vss sg13g2_nor2_1
+
+* sensor stop: its 16th edge in a SAR frame, the edge after the reference stopped in a park
+xfifteen fifteen s0 s1 s2 s3 vdd vss sg13g2_and4_1
+xsar_frame sar_frame s4 sigma vdd vss sg13g2_nor2_1
+xsar_stop sar_stop fifteen sar_frame vdd vss sg13g2_and2_1
+xsigma_stop sigma_stop sigma reference_stopped vdd vss sg13g2_and2_1
+xsensor_request sensor_request start_request sar_stop sigma_stop vdd vss sg13g2_or3_1
+xsensor_stop sensor_stopped sensor_running clk_s sensor_request reset_n vdd vss sg13g2_dfrbp_1
+
+* reference stop: its next edge at the start, or the wrap when hold is low
+xhold_n hold_n hold vdd vss sg13g2_inv_1
+xreference_start reference_start reference_start_n clk_r start_request reset_n vdd vss sg13g2_dfrbp_1
+xreference_wrap reference_wrap reference_wrap_n r3_n hold_n reset_n vdd vss sg13g2_dfrbp_1
+xreference_stop reference_stopped reference_start reference_wrap vdd vss sg13g2_or2_1
+
+* phase sign at every wrap; parity counts the wraps since the last park
+xparity parity parity_n r3_n parity_n reset_n vdd vss sg13g2_dfrbp_1
+xsign sign s4 parity vdd vss sg13g2_xor2_1
+xahead ahead ahead_n r3_n sign vdd_ok vdd vss sg13g2_dfrbp_1
+
+* done pulse at a wrap that does not park, two delay cells wide
+xwrap_delay1 wrap_d1 r3_n vdd vss sg13g2_dlygate4sd3_1
+xwrap_delay2 wrap_d2 wrap_d1 vdd vss sg13g2_dlygate4sd3_1
+xwrap_late wrap_late_n wrap_d2 vdd vss sg13g2_inv_1
+xtick tick r3_n wrap_late_n hold vdd vss sg13g2_and3_1
+
+* park, done, and the restart after the delay
+xpark park reference_stopped sensor_stopped vdd vss sg13g2_and2_1
+xframe_end frame_end park tick vdd vss sg13g2_or2_1
+xdone1 done1 frame_end vdd vss sg13g2_buf_1
+xdone done done1 vdd vss sg13g2_buf_1
+xpark_delay1 park_d1 park vdd vss sg13g2_dlygate4sd3_1
+xpark_delay2 park_d2 park_d1 vdd vss sg13g2_dlygate4sd3_1
+xpark_delay3 park_d3 park_d2 vdd vss sg13g2_dlygate4sd3_1
+xpark_delay4 park_d4 park_d3 vdd vss sg13g2_dlygate4sd3_1
+xpark_delay5 park_delayed park_d4 vdd vss sg13g2_dlygate4sd3_1
+xreset reset_n park_delayed vdd_ok vdd vss sg13g2_nor2b_1
+
+* rings run unless stopped or held in the clear
+xrun_s run_s sensor_stopped park_delayed vdd vss sg13g2_nor2_1
+xrun_r run_r reference_stopped park_delayed vdd vss sg13g2_nor2_1
+.ends edge_counter

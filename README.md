@@ -1,0 +1,68 @@
+# Capacitive sensor readout on IHP SG13G2
+
+This IP reads a capacitive sensor for a solar-powered sensor node. It runs
+straight from the photodiode storage rail (0.4 to 0.6 V, 0 to 70 C) with no
+regulator. Two matched current-starved ring oscillators share that rail: the
+sensor ring is loaded by Cs, the reference ring by a fixed Cd of 7 units and a
+5-bit array of 0.2 pF cap_cmim units. A SAR search over five frames and four
+first-order ΔΣ frames find the reference load that matches Cs, so the supply
+divides out of the reading. The reading is, in array units,
+
+    Cd/Cu + N + (n + s - 1/2) / 4
+
+where N is the SAR result, n counts the ΔΣ frames that used N+1 and s is 1
+when the sensor was behind at the last reference wrap. The technique follows
+"Wide Input Range Supply Voltage Tolerant Capacitive Sensor Readout Using
+On-Chip Solar Cell" (sections 2.2 and 3).
+
+```
+ storage rail (photocurrent, diode, Rsh, Rs, 250 pF) --+---------------------------+
+   +-----+ vdd_ok                                       |                           |
+   | por +------------------------------------------+   |                           |
+   +-----+                                          v   v                           v
+ cs --+-- cco (sensor) -- clk_s --+             edge_counter and           controller
+      +-- cap_dummy               +-- counters -- sequencer (kit cells) -- done, ahead --> (SystemVerilog)
+ cap_array -- cco (reference) -- clk_r --+       run_s, run_r ^                  | code, hold, sigma
+      ^                                                       +------------------+
+      +--------------------- code[4:0] through kit buffers ---+
+```
+
+## Status
+
+The blocks exist as a first cut on transistors. The whole circuit does not
+yet complete a conversion inside the sign-off run, because one transistor-level
+conversion takes hours of CPU time in ngspice (see `doc/design_review.rst`,
+row R14). Every row that is not met is listed in `signoff/pending` with its
+reason.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the `signoff` command (installed on the build machines, see
+`signoff help`). It judges the rows of the specification from the benches
+here. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that every failing item is on the pending list.
+
+## Getting started
+
+On a fresh machine with the PDK under `$PDK_ROOT`:
+
+    make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
+    make test          # the measurement scripts' own tests
+
+`.ci/run` does what CI does: it builds everything from source, runs the tests
+and then `signoff run` on each configuration in `signoff/`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, written by `xschem/leaves.py` from its size table (the POR is drawn by hand) |
+| `spice/` | the levels above the leaves: `cco`, `edge_counter`, `code_drivers`, `capread_core` |
+| `rtl/controller.sv` | SAR and ΔΣ controller |
+| `benches/` | ngspice benches, the solar-cell model and the controller's d_cosim wrapper |
+| `scripts/` | Tcl measurement scripts that turn waveforms into figures |
+| `tests/` | tests of those scripts; `tests/cases/` holds their inputs |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design notes |
