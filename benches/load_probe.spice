@@ -1,12 +1,10 @@
 * Copies of the array and the dummy switches, ramped to measure the reference load as built
 .subckt load_probe
-vsupply supply 0 {vdd}
-xhigh high supply 0 sg13g2_tiehi
-xlow low supply 0 sg13g2_tielo
+vsupply high 0 {vdd}
 
 * every group off, every group on, and the dummy switches
 vempty empty 0 pwl(0 0 10u {vdd})
-xempty empty low low low low low 0 cap_array
+xempty empty 0 0 0 0 0 0 cap_array
 vfull full 0 pwl(0 0 10u {vdd})
 xfull full high high high high high 0 cap_array
 vdummy dummy 0 pwl(0 0 10u {vdd})

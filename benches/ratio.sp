@@ -1,6 +1,5 @@
 * Ring period ratio against the supply, and each ring's swing and period against its load
 
-.include solar_cell.spice
 .include ../spice/cco.spice
 
 .param vdd=0.5
@@ -9,12 +8,14 @@
 .param code=10
 .csparam vdd_corner={vdd}
 
-* rail from the cell, open-circuit voltage set by supply
-xcell rail 0 solar_cell voc={supply} rise=1n
-.ic v(rail)={supply} v(xcell.junction)={supply} v(load_s)=0 v(load_r)=0
+* Both rings on one rail held at the supply under test. The solar cell's source impedance
+* belongs to the whole-circuit benches: with it, ngspice stalled at the fast corner.
+vrail rail 0 {supply}
+.ic v(load_s)=0 v(load_r)=0
 
 * Both rings run from time zero; the loaded nodes start at 0 V so they start charging.
-xrun_high run rail 0 sg13g2_tiehi
+* run is tied to the rail: a kit tie cell's inner node stalled ngspice here.
+rrun rail run 1k
 
 * sensor ring with its lead resistance and the dummy switches
 xsensor rail 0 load_s run clk_s cco
@@ -47,10 +48,14 @@ alterparam supply = $&corner
 
 * Periods are taken over three clock periods after the first. The step is capped at a
 * small share of the 1.4 pF period, because longer steps stall the PSP devices at the Schmitt flips.
+* Vectors that outlive a run are made here, in the constants plot.
 let loads = vector(5)
 let codes = vector(5)
 compose loads values 1.4 2.0 3.5 5.0 7.6
 compose codes values 0 3 11 18 31
+let supplies = vector(3)
+let ratios = vector(3)
+compose supplies values 0.4 0.5 0.6
 let base = 0
 let index = 0
 while index < 5
@@ -101,9 +106,6 @@ while index < 5
 end
 
 * ratio at 3.5 pF and code 10 on a 0.4, 0.5 and 0.6 V rail
-let supplies = vector(3)
-let ratios = vector(3)
-compose supplies values 0.4 0.5 0.6
 alterparam cs = 3.5p
 alterparam code = 10
 let index = 0

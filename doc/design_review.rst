@@ -197,7 +197,7 @@ ngspice process.
      - supply_ratio
      - 3 × 8
      - none
-     - RATIO_CPU
+     - about 12 minutes at tt and at slow
    * - ``por``
      - por_release
      - 3 × 4

@@ -35,7 +35,23 @@ conversion takes hours of CPU time in ngspice (see `doc/design_review.rst`,
 row R14). Every row that is not met is listed in `signoff/pending` with its
 reason.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Where it stands | Figure | Run that made it |
+|---|---|---|---|---|
+| por_release | 0.20 to 0.37 V | met without mismatch | 0.290 V tt, 0.305 V slow, 0.249 V fast | `signoff sim signoff/capread.toml por`, schematic, no mismatch samples |
+| supply_ratio | at most 2 % | pending | none at tt and fast, where ngspice stalled in the supply sweep | `signoff sim signoff/capread.toml ratio`, schematic, no mismatch samples |
+| conversion_typical | at most 5 % | pending | none | `make conversion` (about five CPU-hours), not completed |
+| conversion_corners | at most 10 % | pending | none | not run |
+| power | at most 300 nW | pending | none | not run |
+| low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
+| startup | at most 1 conversion | pending | none | not run |
+| edge_counter | no edge error | pending | none | the start park and restart were seen in a hand run of the edge counter alone; no whole frame yet |
+| reading_error | at most 5 % | pending | none | not run |
+| sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
+| logic_bench, logic_reset, flow_slack, flow_violations | as locked | pending | none | the controller's own bench, reset test and flow are not built |
+
+Every figure above comes from the schematic (xschem netlists with estimated
+wire loads); nothing is drawn or extracted yet. The rings run at about
+48 kHz at 3.5 pF, tt, 0.5 V (a period of 20.8 µs in the `ratio` run above).
 
 ## Sign-off
 
