@@ -48,7 +48,20 @@ alterparam supply = $&corner
 
 * Periods are taken over three clock periods after the first. The step is capped at a
 * small share of the 1.4 pF period, because longer steps stall the PSP devices at the Schmitt flips.
-* Vectors that outlive a run are made here, in the constants plot.
+* Vectors that outlive a run are made here, in the constants plot; a vector first made after a
+* run belongs to that run's plot and is gone after the next one.
+let level = corner
+let scale = 1
+let half = corner / 2
+let tstop = 0
+let tmax = 0
+let farad = 0
+let word = 0
+let tag = 0
+let s_us = 0
+let r_us = 0
+let s_period = 0
+let r_period = 0
 let loads = vector(5)
 let codes = vector(5)
 compose loads values 1.4 2.0 3.5 5.0 7.6
@@ -105,7 +118,8 @@ while index < 5
   let index = index + 1
 end
 
-* ratio at 3.5 pF and code 10 on a 0.4, 0.5 and 0.6 V rail
+* ratio at 3.5 pF and code 10 on a 0.4, 0.5 and 0.6 V rail; a run below the corner's supply is
+* made longer by the factor of two per 0.1 V that the tt runs showed
 alterparam cs = 3.5p
 alterparam code = 10
 let index = 0
@@ -113,8 +127,12 @@ while index < 3
   let level = supplies[index]
   alterparam supply = $&level
   reset
-  let tstop = 20 * base * 3.5 / 1.4
-  let tmax = base / 100
+  let scale = 1
+  if level < corner
+    let scale = exp(6.93 * (corner - level))
+  end
+  let tstop = 28 * base * scale
+  let tmax = base * scale / 100
   tran $&tmax $&tstop
   let half = level / 2
   let s_start = 0

@@ -83,9 +83,12 @@ at a ring or latch transition or when the power-on reset released. Moving the
 PMOS wells of the ring cells to an ideal source, removing the photodiode's
 capacitance, replacing the diode by a linear source resistance, or changing
 reltol, abstol, vntol, gmin, itl4 or the KLU solver did not help. Backward
-Euler (``method=gear maxord=1``) ran the two-ring bench through all of its
-cases; with the step capped at 50 ns it also ran the whole circuit, with a kit
-buffer standing in for the power-on reset, for 107 µs until we stopped it. Every bench now uses backward Euler.
+Euler (``method=gear maxord=1``) was the only change that helped: a two-ring
+run that stalled with every other setting we tried got through all five
+loads of the ``ratio`` bench, and with the step capped at 50 ns the whole
+circuit, with a kit buffer standing in for the power-on reset, ran for 107 µs
+until we stopped it. It does not remove every stall (see below), and every
+bench now uses it.
 
 A whole conversion takes hours
 ------------------------------
@@ -97,3 +100,39 @@ devices are evaluated at each step, and the edge counter's kit cells are two
 thirds of them. The whole-circuit benches therefore run as make targets and
 not in the sign-off run; the next revision must cut the cost by two orders of
 magnitude before those rows can be signed off.
+
+Stalls left in the ratio bench
+------------------------------
+
+Even with backward Euler and the rail held by an ideal source, the ``ratio``
+bench still stalls in some runs, each time at a different node: the inner
+node of a kit tie cell driving ``run``, then ``run`` when it was tied to the
+rail through a resistor, then an inner node of the Schmitt stage at the fast
+corner, and in a trial with ``run`` on the rail itself, the output of the
+ring's run inverter. The tie cells are gone from the benches, and ``run``
+comes through a resistor from the rail. The step is capped at 1/100 of the
+ring period. A tighter cap might clear the stalls, but a quarter of the step
+quadruples the bench's time, which the sign-off run can't afford at 24 runs,
+and we have not tried it.
+
+ngspice aborted with the controller in d_cosim
+----------------------------------------------
+
+Under the sign-off header, the conversion bench's ngspice aborted with
+"corrupted size vs. prev_size" as its transient began, and the controller's
+design bench (``benches/controller_step.sp``) aborted the same way at its end.
+Rerunning the same deck by hand, the abort came and went with the lines
+``set norefvalue`` and ``set ng_nomodcheck`` of the start-up file, and not
+always the same way twice, so we take it for a memory fault in ngspice's
+co-simulation and have not found its cause. The hand runs of the whole circuit
+that used the kit's own start-up file did not abort.
+
+The supply sweep of the ratio bench computed nothing
+----------------------------------------------------
+
+In the first sign-off run, all 24 ``ratio`` runs gave no value: the five load
+cases printed their periods, but every supply case failed with "level / 2
+invalid". A vector that the control block first makes after a transient
+belongs to that transient's plot, and the next ``tran`` hides it. The loop
+variables of the supply sweep were made that way. They are now made before
+the first run, in the constants plot, where every later run sees them.

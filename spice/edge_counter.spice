@@ -45,6 +45,8 @@ xwrap_late wrap_late_n wrap_d2 vdd vss sg13g2_inv_1
 xtick tick r3_n wrap_late_n hold vdd vss sg13g2_and3_1
 
 * park, done, and the restart after the delay
+* Five delay cells give about 1.7 us at ss, 0.4 V, 0 C, against about 1.5 us for the controller,
+* the code buffers and the array switches to settle there; at tt the chain is about 25 ns.
 xpark park reference_stopped sensor_stopped vdd vss sg13g2_and2_1
 xframe_end frame_end park tick vdd vss sg13g2_or2_1
 xdone1 done1 frame_end vdd vss sg13g2_buf_1

@@ -37,8 +37,8 @@ reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met without mismatch | 0.290 V tt, 0.305 V slow, 0.249 V fast | `signoff sim signoff/capread.toml por`, schematic, no mismatch samples |
-| supply_ratio | at most 2 % | pending | none at tt and fast, where ngspice stalled in the supply sweep | `signoff sim signoff/capread.toml ratio`, schematic, no mismatch samples |
+| por_release | 0.20 to 0.37 V | met | 0.289 to 0.293 V tt, 0.306 to 0.308 V slow, 0.248 to 0.252 V fast (4 mismatch samples each) | the sign-off run (`.ci/run`), schematic |
+| supply_ratio | at most 2 % | pending | 0.42 % at tt without mismatch (ratio 1.0393, 1.0362, 1.0349 at 0.4, 0.5, 0.6 V), in a run that the sign-off voids because two of its transients stalled | `signoff sim signoff/capread.toml ratio --corner tt --samples 0`, schematic |
 | conversion_typical | at most 5 % | pending | none | `make conversion` (about five CPU-hours), not completed |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
@@ -67,6 +67,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
     make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
     make test          # the measurement scripts' own tests
 
+`make conversion` runs for about five CPU-hours (see R14). `make ratio` and
+`make por` run the block benches of the sign-off run at the typical corner in
+a few minutes.
 `.ci/run` does what CI does: it builds everything from source, runs the tests
 and then `signoff run` on each configuration in `signoff/`.
 
