@@ -197,7 +197,7 @@ ngspice process.
      - supply_ratio
      - 3 × 8
      - none
-     - about 12 minutes at tt and at slow
+     - about 12 minutes at tt and at slow without mismatch; up to the 25-minute limit with it
    * - ``por``
      - por_release
      - 3 × 4
