@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn. Each finding below was
 worked by hand from the PDK's process data, its mismatch coefficients
 (delvto 3.9 mV·µm for NMOS, 2.2 mV·µm for PMOS) and the standard-cell netlists,
 and the plan was changed as stated. No requirement was eased. The last column
-names the bench or test that exercises the case; where that bench is not yet
+names the bench or test that exercises the case; where that row is not yet
 met, the row stays in ``signoff/pending``.
 
 .. list-table::
@@ -117,9 +117,9 @@ Review of the changed plan
 
 The first circuits changed the plan: the array groups are switched at their
 bottom plates, the Schmitt stage sets its thresholds with two skewed inverters
-and a kit latch, and the sequencer was written out in kit cells. That change
-was reviewed by a reviewer who saw only the specification, the plan and a
-description of the change. The reviewer ran DC sweeps of the array switches
+and a kit latch, and the sequencer was written out in kit cells. The change
+was reviewed from the specification, the plan and a description of the change
+alone, without the circuits. The review ran DC sweeps of the array switches
 and a stand-in pair of relaxation rings in ngspice, and worked the sequencer
 cases by hand.
 
