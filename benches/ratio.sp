@@ -80,7 +80,7 @@ while index < 5
   if index = 0
     tran 100n 200u
   else
-    let tstop = 6 * base * loads[index] / 1.4
+    let tstop = 8 * base * loads[index] / 1.4
     let tmax = base / 100
     tran $&tmax $&tstop
   end

@@ -136,3 +136,13 @@ invalid". A vector that the control block first makes after a transient
 belongs to that transient's plot, and the next ``tran`` hides it. The loop
 variables of the supply sweep were made that way. They are now made before
 the first run, in the constants plot, where every later run sees them.
+
+Ratio at fast falls at the low supply
+-------------------------------------
+
+In a ``ratio`` run at fast without mismatch, the period ratio at Cs 3.5 pF and
+code 10 was 0.914 at 0.4 V against 1.042 at 0.5 V (the 0.6 V case stalled).
+At tt and slow the ratio moved by 0.42 % and 0.66 % over the supply. The likely
+cause is the leakage of R11, which grows at 70 C and weighs most where the
+ring current is lowest. It has not been checked yet, and the row stays
+pending.
