@@ -142,7 +142,7 @@ Ratio at fast falls at the low supply
 
 In a ``ratio`` run at fast without mismatch, the period ratio at Cs 3.5 pF and
 code 10 was 0.914 at 0.4 V against 1.042 at 0.5 V (the 0.6 V case stalled).
-At tt and slow the ratio moved by 0.42 % and 0.66 % over the supply. The likely
+At tt and slow the ratio moved by 0.41 % and 0.66 % over the supply. The likely
 cause is the leakage of R11, which grows at 70 C and weighs most where the
 ring current is lowest. It has not been checked yet, and the row stays
 pending.

@@ -38,7 +38,7 @@ reason.
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
 | por_release | 0.20 to 0.37 V | met | 0.289 to 0.293 V tt, 0.306 to 0.308 V slow, 0.248 to 0.252 V fast (4 mismatch samples each) | the sign-off run (`.ci/run`), schematic |
-| supply_ratio | at most 2 % | pending | 0.42 % at tt and 0.66 % at slow without mismatch, in runs that the sign-off voids (a stalled transient at tt, a load case cut short at slow); none at fast, where the 0.6 V run stalled and 0.4 V gave a ratio of 0.914 against 1.042 at 0.5 V | `signoff sim signoff/capread.toml ratio --samples 0`, schematic |
+| supply_ratio | at most 2 % | pending | 0.41 % at tt and 0.66 % at slow without mismatch, in runs that the sign-off voids (a stalled transient at tt, a load case cut short at slow); none at fast, where the 0.6 V run stalled and 0.4 V gave a ratio of 0.914 against 1.042 at 0.5 V | `signoff sim signoff/capread.toml ratio --samples 0`, schematic |
 | conversion_typical | at most 5 % | pending | none | `make conversion` (about five CPU-hours), not completed |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
