@@ -49,6 +49,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l21 lab=g1}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=b1}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=vss}
+T {group 1 switch: 2 units, R*C under 1% of a half period at ss 0.4 V 0 C} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C1_0 model=cap_cmim w=11.495u l=11.495u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l25 lab=top}
 C {lab_pin.sym} 600 230 0 0 {name=l26 lab=g1}
@@ -60,6 +61,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l29 lab=g2}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=b2}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
+T {group 2 switch: 4 units, R*C under 1% of a half period at ss 0.4 V 0 C} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=C2_0 model=cap_cmim w=11.495u l=11.495u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 1500 230 0 0 {name=l34 lab=g2}
@@ -77,6 +79,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l41 lab=g3}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=b3}
 C {lab_pin.sym} 320 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vss}
+T {group 3 switch: 8 units, R*C under 1% of a half period at ss 0.4 V 0 C} 360 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C3_0 model=cap_cmim w=11.495u l=11.495u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l45 lab=top}
 C {lab_pin.sym} 600 430 0 0 {name=l46 lab=g3}
@@ -106,6 +109,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l61 lab=g4}
 C {lab_pin.sym} 580 600 0 0 {name=l62 lab=b4}
 C {lab_pin.sym} 620 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l64 lab=vss}
+T {group 4 switch: 16 units, R*C under 1% of a half period at ss 0.4 V 0 C} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C4_0 model=cap_cmim w=11.495u l=11.495u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l65 lab=top}
 C {lab_pin.sym} 900 630 0 0 {name=l66 lab=g4}

@@ -106,7 +106,7 @@ for i in range(n):
     top = 'n1' if i == 0 else 'ns%d' % i
     bot = 'vss' if i == n - 1 else 'ns%d' % (i + 1)
     nmos(s, 'MNS%d' % (i + 1), top, 'vdd', bot, P['a_ns_w'], P['a_ns_l'],
-         'discharge current sets the period, %d in series for 92 um2' % n if i == 0 else None)
+         'discharge current sets the period, %d in series for 92 um2' % n if i == 0 else 'stack device %d of %d, same size' % (i + 1, n))
 wire(s, 'CW1', 'out', '10f', 'loaded node wiring')
 s.write()
 
@@ -143,17 +143,15 @@ def switches(s, with_caps):
         units = 2 ** k
         plate = 'g%d' % k if with_caps else 'top'
         if with_caps:
-            note = None
-            if k == 0:
-                note = 'small on purpose: its gate leaks from the floating bottom plate, R*C stays under 1% of a half period at ss 0.4 V 0 C'
+            note = ('small on purpose: its gate leaks from the floating bottom plate, R*C stays under 1% of a half period at ss 0.4 V 0 C'
+                    if k == 0 else 'group %d switch: %d units, R*C under 1%% of a half period at ss 0.4 V 0 C' % (k, units))
             nmos(s, 'MN%d' % k, plate, 'b%d' % k, 'vss', P['sw_w'][k], P['sw_l'], note)
             for u in range(units):
                 s.dev('c', 'C%d_%d' % (k, u), {'t': 'top', 'm': plate}, {'w': P['unit'], 'l': P['unit']},
                       '0.2 pF unit, one instance each for its own mismatch draw' if k == 0 and u == 0 else None)
         else:
-            note = None
-            if k == 0:
-                note = 'half width, every terminal on the node: the junctions of one array switch drain and no leakage path'
+            note = ('half width, every terminal on the node: the junctions of one array switch drain and no leakage path'
+                    if k == 0 else 'half of group %d switch, tied off like the others' % k)
             half = '%gu' % (float(P['sw_w'][k].rstrip('u')) / 2)
             nmos(s, 'MN%d' % k, 'top', 'top', 'top', half, P['sw_l'], note)
 

@@ -52,36 +52,43 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=ns1}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=ns2}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
+T {stack device 2 of 8, same size} 1860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNS3 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=ns2}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=ns3}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
+T {stack device 3 of 8, same size} 2160 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNS4 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=ns3}
 C {lab_pin.sym} -20 200 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=ns4}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
+T {stack device 4 of 8, same size} 60 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNS5 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l37 lab=ns4}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=ns5}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vss}
+T {stack device 5 of 8, same size} 360 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNS6 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l41 lab=ns5}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 620 230 0 0 {name=l43 lab=ns6}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=vss}
+T {stack device 6 of 8, same size} 660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MNS7 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l45 lab=ns6}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 920 230 0 0 {name=l47 lab=ns7}
 C {lab_pin.sym} 920 200 0 0 {name=l48 lab=vss}
+T {stack device 7 of 8, same size} 960 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNS8 l=23u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l49 lab=ns7}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1220 230 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l52 lab=vss}
+T {stack device 8 of 8, same size} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l53 lab=out}
 C {lab_pin.sym} 1500 230 0 0 {name=l54 lab=vss}
