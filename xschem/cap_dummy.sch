@@ -1,43 +1,121 @@
-v {xschem version=3.4.8RC file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Written by xschem/leaves.py from its size table. Edit the sizes there.} -400 -480 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=top}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=top}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=top}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=top}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {half width, every terminal on the node: the junctions of one array switch drain and no leakage path} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=top}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=top}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=top}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {half of group 1 switch, tied off like the others} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=top}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=top}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=top}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {half of group 2 switch, tied off like the others} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN3 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=top}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=top}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=top}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {half of group 3 switch, tied off like the others} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=top}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=top}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=top}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {half of group 4 switch, tied off like the others} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=top}
-C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=vss}
-T {same wiring as the array} 1560 40 0 0 0.2 0.2 {}
+T {Dummy switches, half-width copies of the five array switches tied off on the sensor node} 0 -440 0 0 0.4 0.4 {}
+N 0 -300 320 -300 {lab=top}
+N 320 -300 400 -300 {lab=top}
+N 400 -300 820 -300 {lab=top}
+N 820 -300 900 -300 {lab=top}
+N 900 -300 1320 -300 {lab=top}
+N 1320 -300 1400 -300 {lab=top}
+N 1400 -300 1820 -300 {lab=top}
+N 1820 -300 1900 -300 {lab=top}
+N 1900 -300 2320 -300 {lab=top}
+N 2320 -300 2400 -300 {lab=top}
+N 2400 -300 2800 -300 {lab=top}
+N 0 -20 500 -20 {lab=vss}
+N 500 -20 1000 -20 {lab=vss}
+N 1000 -20 1500 -20 {lab=vss}
+N 1500 -20 2000 -20 {lab=vss}
+N 2000 -20 2500 -20 {lab=vss}
+N 2500 -20 2800 -20 {lab=vss}
+N 400 -300 400 -190 {lab=top}
+N 360 -160 320 -160 {lab=top}
+N 320 -300 320 -160 {lab=top}
+N 320 -160 320 -100 {lab=top}
+N 400 -130 400 -100 {lab=top}
+N 400 -100 320 -100 {lab=top}
+N 400 -160 500 -160 {lab=vss}
+N 500 -160 500 -20 {lab=vss}
+N 900 -300 900 -190 {lab=top}
+N 860 -160 820 -160 {lab=top}
+N 820 -300 820 -160 {lab=top}
+N 820 -160 820 -100 {lab=top}
+N 900 -130 900 -100 {lab=top}
+N 900 -100 820 -100 {lab=top}
+N 900 -160 1000 -160 {lab=vss}
+N 1000 -160 1000 -20 {lab=vss}
+N 1400 -300 1400 -190 {lab=top}
+N 1360 -160 1320 -160 {lab=top}
+N 1320 -300 1320 -160 {lab=top}
+N 1320 -160 1320 -100 {lab=top}
+N 1400 -130 1400 -100 {lab=top}
+N 1400 -100 1320 -100 {lab=top}
+N 1400 -160 1500 -160 {lab=vss}
+N 1500 -160 1500 -20 {lab=vss}
+N 1900 -300 1900 -190 {lab=top}
+N 1860 -160 1820 -160 {lab=top}
+N 1820 -300 1820 -160 {lab=top}
+N 1820 -160 1820 -100 {lab=top}
+N 1900 -130 1900 -100 {lab=top}
+N 1900 -100 1820 -100 {lab=top}
+N 1900 -160 2000 -160 {lab=vss}
+N 2000 -160 2000 -20 {lab=vss}
+N 2400 -300 2400 -190 {lab=top}
+N 2360 -160 2320 -160 {lab=top}
+N 2320 -300 2320 -160 {lab=top}
+N 2320 -160 2320 -100 {lab=top}
+N 2400 -130 2400 -100 {lab=top}
+N 2400 -100 2320 -100 {lab=top}
+N 2400 -160 2500 -160 {lab=vss}
+N 2500 -160 2500 -20 {lab=vss}
+N 2800 -300 2800 -250 {lab=top}
+N 2800 -190 2800 -20 {lab=vss}
+C {iopin.sym} 0 -300 0 1 {name=p1 lab=top}
+C {iopin.sym} 0 -20 0 1 {name=p2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -160 0 0 {name=MN0
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {half width, every terminal on the node:
+the junctions of one array switch drain
+and no leakage path} 530 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -160 0 0 {name=MN1
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {half of group 1 switch,
+tied off like the others} 1030 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -160 0 0 {name=MN2
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {half of group 2 switch,
+tied off like the others} 1530 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -160 0 0 {name=MN3
+l=0.5u
+w=0.25u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {half of group 3 switch,
+tied off like the others} 2030 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -160 0 0 {name=MN4
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {half of group 4 switch,
+tied off like the others} 2530 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 -220 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+T {same wiring as the array} 2830 -170 0 0 0.2 0.2 {}

@@ -77,7 +77,7 @@ and then `signoff run` on each configuration in `signoff/`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics, written by `xschem/leaves.py` from its size table (the POR is drawn by hand) |
+| `xschem/` | leaf cells as xschem schematics, each with the reason for every device size beside the device |
 | `spice/` | the levels above the leaves: `cco`, `edge_counter`, `code_drivers`, `capread_core` |
 | `rtl/controller.sv` | SAR and ΔΣ controller |
 | `benches/` | ngspice benches, the solar-cell model and the controller's d_cosim wrapper |
