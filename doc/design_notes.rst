@@ -72,60 +72,126 @@ clock comes from a kit inverter so that it rises at the lower threshold. A
 frozen ring now parks near the bottom of its swing, and every floating bottom
 plate stays at or above ground while the ring runs.
 
-ngspice stalled in every whole-circuit run
+One Newton step turns every node into NaN
+----------------------------------------
+
+Most of the "timestep too small" stops of the first cut have one cause. With
+``set ngdebug`` ngspice reports every node as NaN right after a Newton
+iteration, and from then on each retry with a shorter step fails the same way
+until the step falls below its minimum. The node that the message names
+(``run``, ``run_n``, the photodiode) is only the first NaN node in ngspice's
+node list. The kit's PSP devices run through OSDI, and ngspice's OSDI load
+takes its starting point for a retried step from the last Newton iterate,
+where its built-in devices predict from their own history. Once an iterate
+holds a NaN, nothing brings the run back. The PSP code has no voltage limiting,
+so an iterate that jumps far from the last solution is enough to start it. We
+did not find the operation that makes the first NaN: an LD_PRELOAD wrapper
+around ``log``, ``exp``, ``pow`` and ``sqrt`` saw none, and floating-point
+traps set from gdb were found cleared again at the next device evaluation.
+
+The jump comes where a fast regenerative event falls inside a step that the
+slow ramp allowed. It is chaotic: one ratio case at Cs 3.5 pF stopped at
+1.45 µs, and the same case, with only the preceding runs of the bench left
+out, ran through. In the ratio bench about one run in two or three stops in
+one of its seven cases (runs at tt with step caps of 1/50, 1/100 and 1/200 of
+the period each stopped once, and in different cases). ngspice's ``stop when``
+and ``resume`` restart the step control and brought it on at once, so the
+benches use none.
+
+Settings tried on one ring alone at tt, 0.5 V, Cs 3.5 pF through its lead with
+the dummy switches, one counter flip-flop on the clock, period over clock rises
+3 to 7, 200 µs (runs in our scratch folder, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and tolerances
+     - Step cap
+     - Period
+     - Accepted and rejected points, iterations
+   * - gear order 1, reltol 1e-5 (reference)
+     - 5 ns
+     - 20.876 µs
+     - 47,017 and 7,212, 128,185
+   * - gear order 1, reltol 1e-4
+     - 50 ns
+     - 20.812 µs (−0.30 %)
+     - 6,614 and 2,134, 27,121
+   * - gear order 1, reltol 1e-4
+     - 200 ns
+     - 20.838 µs (−0.18 %)
+     - 4,129 and 2,461, 23,030
+   * - gear order 1, reltol 1e-4
+     - 400 ns
+     - 20.891 µs (+0.07 %)
+     - 3,767 and 2,502, 22,588
+   * - gear order 1, reltol 1e-4
+     - none
+     - NaN stop at 20.5 µs
+     -
+   * - gear order 1, reltol 1e-4, chgtol 1e-17
+     - none
+     - 21.069 µs (+0.92 %)
+     - 38,940 and 35,777, 189,574
+   * - gear order 1, reltol 2e-4 or 3e-4, or abstol 1e-10
+     - 400 ns
+     - NaN stop
+     -
+   * - gear order 2, reltol 1e-3
+     - 20 ns
+     - 20.714 µs (−0.78 %)
+     - 10,051 and 55, 23,491
+   * - trapezoidal, reltol 1e-4
+     - 50 ns
+     - 20.265 µs (−2.9 %)
+     - 4,302 and 145, 19,386
+   * - gear order 2 or trapezoidal, reltol 1e-5 to 1e-3, with or without
+       ``newtrunc``
+     - 400 ns to 10 µs
+     - NaN stop, or periods 17 to 36 % short where a run got through
+     -
+
+Backward Euler with reltol 1e-4 and a cap of about 1/50 to 1/400 of the
+period keeps the period within 0.3 % of the reference. The cap costs little,
+because the ring's edges, not its ramps, take most of the points: in one period
+at the 400 ns cap, 250 of 396 accepted points have steps under 10 ns. The
+second-order methods take far fewer points through an edge but let the Schmitt
+stage's latch set and clear inside one step, which shortens the period, and
+they stop on NaN more often. Two rings at 3.5 pF and code 10 (the Schmitt
+stage built with a kit multiplexer in place of the latch, which gives the same
+periods within 0.3 %) gave a ratio of 1.036555 at the reference setting and
+1.036119 at reltol 1e-4 with a 400 ns cap, 0.042 % apart.
+
+The controller's d_cosim corrupts the heap
 ------------------------------------------
 
-With the trapezoidal or second-order gear method, every run of the two rings
-on a rail with any source impedance, and every whole-circuit run, stopped
-with "timestep too small". The node named changed from run to run (the
-photodiode junction, the rail, a kit buffer's inner node), and the stall came
-at a ring or latch transition or when the power-on reset released. Moving the
-PMOS wells of the ring cells to an ideal source, removing the photodiode's
-capacitance, replacing the diode by a linear source resistance, or changing
-reltol, abstol, vntol, gmin, itl4 or the KLU solver did not help. Backward
-Euler (``method=gear maxord=1``) was the only change that helped: a two-ring
-run that stalled with every other setting we tried got through all five
-loads of the ``ratio`` bench, and with the step capped at 50 ns the whole
-circuit, with a kit buffer standing in for the power-on reset, ran for 107 µs
-until we stopped it. It does not remove every stall (see below), and every
-bench now uses it.
+The aborts with "corrupted size vs. prev_size" and one hang of a whole-circuit
+run (both threads of the Icarus shim waiting on each other, seen with gdb) come
+from ngspice's d_cosim itself. valgrind on a deck of the controller alone
+(input bridges, d_cosim, output bridges and one kit buffer, 3 µs) shows a
+memmove inside ngspice writing just past a block whose size grows with the
+circuit, and this happens with the Icarus and with the Verilator back-end. The
+same deck with the d_cosim instance replaced by an XSPICE buffer is clean. The
+Verilator shim of ngspice also frees its simulation context at the end of its
+set-up when the Verilog uses delays. The controller now runs in the benches as
+XSPICE gates and flip-flops that Yosys makes from the same SystemVerilog at
+build time.
 
-A whole conversion takes hours
-------------------------------
+A whole conversion takes hours and does not finish
+--------------------------------------------------
 
-With backward Euler and a 50 ns step, the whole circuit advanced about 10 µs
-of simulated time per CPU-minute at tt. A conversion is about 3 ms, so one run
-takes about five CPU-hours, against three minutes in the plan. About 900 PSP
-devices are evaluated at each step, and the edge counter's kit cells are two
-thirds of them. The whole-circuit benches therefore run as make targets and
-not in the sign-off run; the next revision must cut the cost by two orders of
-magnitude before those rows can be signed off.
-
-Stalls left in the ratio bench
-------------------------------
-
-Even with backward Euler and the rail held by an ideal source, the ``ratio``
-bench still stalls in some runs, each time at a different node: the inner
-node of a kit tie cell driving ``run``, then ``run`` when it was tied to the
-rail through a resistor, then an inner node of the Schmitt stage at the fast
-corner, and in a trial with ``run`` on the rail itself, the output of the
-ring's run inverter. The tie cells are gone from the benches, and ``run``
-comes through a resistor from the rail. The step is capped at 1/100 of the
-ring period. A tighter cap might clear the stalls, but a quarter of the step
-quadruples the bench's time, which the sign-off run can't afford at 24 runs,
-and we have not tried it.
-
-ngspice aborted with the controller in d_cosim
-----------------------------------------------
-
-Under the sign-off header, the conversion bench's ngspice aborted with
-"corrupted size vs. prev_size" as its transient began, and the controller's
-design bench (``benches/controller_step.sp``) aborted the same way at its end.
-Rerunning the same deck by hand, the abort came and went with the lines
-``set norefvalue`` and ``set ng_nomodcheck`` of the start-up file, and not
-always the same way twice, so we take it for a memory fault in ngspice's
-co-simulation and have not found its cause. The hand runs of the whole circuit
-that used the kit's own start-up file did not abort.
+Every Newton iteration evaluates every PSP device, at about 10 µs each
+(``perf`` shows the time in the model's own evaluation and in ``pow``), and
+ngspice's OSDI interface has no bypass for devices whose terminals did not
+move. The whole readout has 813 devices, and the edge counter and sequencer are
+638 of them. At tt with a 50 ns cap the first 100 µs (about five ring periods)
+took 39,856 iterations and 500 s, about 11 ms an iteration and 8,000
+iterations a period. A conversion is 144 reference periods, so it costs about
+2.8 CPU-hours, against a budget of 10 CPU-minutes. No setting that we found
+brings the edges below a few hundred points each with backward Euler, and the
+second-order methods stop on NaN. In the ratio runs the NaN stops came about
+once in every hundred or two hundred ring edges, and a conversion has about
+600, so a whole conversion does not finish in one run either.
 
 The supply sweep of the ratio bench computed nothing
 ----------------------------------------------------
@@ -137,12 +203,35 @@ belongs to that transient's plot, and the next ``tran`` hides it. The loop
 variables of the supply sweep were made that way. They are now made before
 the first run, in the constants plot, where every later run sees them.
 
-Ratio at fast falls at the low supply
--------------------------------------
+Off array groups leaked at the fast corner
+------------------------------------------
 
-In a ``ratio`` run at fast without mismatch, the period ratio at Cs 3.5 pF and
-code 10 was 0.914 at 0.4 V against 1.042 at 0.5 V (the 0.6 V case stalled).
-At tt and slow the ratio moved by 0.41 % and 0.66 % over the supply. The likely
-cause is the leakage of R11, which grows at 70 C and weighs most where the
-ring current is lowest. It has not been checked yet, and the row stays
-pending.
+At ff, 70 C the period ratio at Cs 3.5 pF and code 10 moved from 0.913 at
+0.4 V to 1.106 at 0.6 V. The rings themselves are proportional: with plain
+capacitors in place of Cs and the array the ratio was 1.1226 to 1.1228 over
+the supply. The fault is the off groups. A floating bottom plate follows the
+node, the off NMOS switch leaks it toward ground all cycle (3.9 nA for the
+1 µm switch at 0.3 V), and the switch conducts backwards when the plate dips
+below ground (63 nA at −0.1 V). At fast the NMOS stack is in triode, the
+discharge is exponential and the ring spends most of its period near the bottom
+of the swing, where the loaded node carries only about 4.5 nA at 0.4 V, less
+than the 7.6 nA that the off groups leak at code 10. No size of the NMOS switch
+fixes it, because its on-resistance at slow times its leakage at fast is at
+least 146 kΩ·nA at any length.
+
+The groups are now switched at the rail. Each group's bottom plate goes to the
+rail through two PMOS in series when the group is on, and when it is off the
+middle node is held at ground by a small NMOS, so the PMOS next to the plate
+sees a reverse gate drive and cannot conduct backwards. The counted edge moved
+back to the upper threshold (the counter clock comes through a kit buffer), so
+a group always leaves and rejoins the node with its plate at the rail, and an
+off plate floats between the rail less the swing and the rail, where its switch
+leaks only near the top of the swing. The dummy switches became PMOS with every
+terminal on the sensor node. In hand runs without mismatch the ratio change
+fell from 21.1 % to 0.25 % at fast, from 0.36 % to 0.13 % at tt and from
+0.89 % to 0.57 % at slow.
+
+The first hand runs were flattered by the bench: ngspice's operating point
+starts a floating plate near the rail, which is not where a park leaves it.
+The ratio bench now starts every bottom plate where a park at the top of the
+swing leaves it.

@@ -6,11 +6,11 @@ xpor vdd vss vdd_ok por
 
 * sensor ring, loaded by Cs and the dummy switches
 xsensor vdd vss cs run_s clk_s cco
-xdummy cs vss cap_dummy
+xdummy cs vdd vss cap_dummy
 
 * reference ring, loaded by Cd and the array
 xreference vdd vss cref run_r clk_r cco
-xarray cref b4 b3 b2 b1 b0 vss cap_array
+xarray cref b4 b3 b2 b1 b0 vdd vss cap_array
 xdrivers code4 code3 code2 code1 code0 b4 b3 b2 b1 b0 vdd vss code_drivers
 
 * counters and frame sequencer
