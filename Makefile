@@ -19,11 +19,21 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-controller: $(BUILD)/controller.vvp
+controller: $(BUILD)/controller_gates.spice
 
-$(BUILD)/controller.vvp: rtl/controller.sv benches/cosim_top.v
+# The controller as XSPICE gates for the benches. XSPICE has no multiplexer, and its
+# d_dff has active-high set and reset and no enable, so Yosys maps to those alone.
+GATES := hierarchy -check -top controller; proc; flatten; opt; techmap; opt; \
+	dfflegalize -cell $$_DFF_PP0_ 01 -cell $$_DFF_PP1_ 01; \
+	abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_merge; opt_clean -purge; check -assert
+
+$(BUILD)/controller.blif: rtl/controller.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $@ $^
+	TMPDIR=/tmp yosys -q -l $(BUILD)/controller_yosys.log \
+		-p 'read_slang $< --top controller; $(GATES); write_blif -icells $@'
+
+$(BUILD)/controller_gates.spice: $(BUILD)/controller.blif scripts/xspice_gates.tcl
+	tclsh scripts/xspice_gates.tcl $< $@ controller_gates rtl/controller.sv
 
 test:
 	tclsh tests/all.tcl

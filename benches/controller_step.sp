@@ -1,4 +1,4 @@
-* Controller through one conversion in d_cosim, driven through kit buffers
+* Controller through one conversion as XSPICE gates, driven through kit buffers
 
 .include controller_cosim.spice
 .include bridge_delay.spice
@@ -99,12 +99,12 @@ meas tran buffer_rise trig step_first val=$&half rise=1 targ step_timed val=$&ha
 meas tran buffer_fall trig step_first val=$&half fall=1 targ step_timed val=$&half fall=1 > /dev/null
 let buffer_mean = (buffer_rise + buffer_fall) / 2
 echo "buffer_delay = $&buffer_mean"
-meas tran code_delay trig done val=$&half rise=2 targ code3 val=$&half rise=2
+meas tran code_delay trig done val=$&half rise=2 targ code3 val=$&half rise=1
 meas tran hold_delay trig done val=$&half rise=6 targ hold val=$&half rise=1
 meas tran sigma_delay trig done val=$&half rise=10 targ sigma val=$&half fall=1
 let edge_low = half / 5
 let edge_high = half * 1.8
-meas tran code_edge trig code3 val=$&edge_low rise=2 targ code3 val=$&edge_high rise=2
+meas tran code_edge trig code3 val=$&edge_low rise=1 targ code3 val=$&edge_high rise=1
 .endc
 
 .end

@@ -46,13 +46,13 @@ xflop_r q_r qn_r clk_r qn_r run rail 0 sg13g2_dfrbp_1
 save v(load_s) v(load_r) v(clk_s) v(clk_r)
 let corner = vdd_corner
 
-* The step is capped at 1/100 of the ring period. A longer step lets a Schmitt flip and the
+* The step is capped at 1/400 of the ring period. A longer step lets a Schmitt flip and the
 * ring's reversal land in one Newton solve, which can diverge; the kit's PSP devices then
 * return NaN and ngspice never recovers (see the design notes). ngspice's stop and resume
 * restart the step control and led to the same failure, so every case is one plain run.
-* Each case runs until both clocks have risen twice and takes the period between the two
-* rises; the first rise ends a regular cycle from the 0 V start. A run found too short is
-* repeated twice as long, four times at most; the first case starts from 12 us and sets the
+* Each case runs until both clocks have risen three times and takes the period from the
+* second rise to the third; the first period from the 0 V start runs about 2 % short. A run found too short is
+* repeated twice as long, five times at most; the first case starts from 12 us and sets the
 * estimate for the rest.
 * Vectors that outlive a run are made here, in the constants plot.
 let half = corner / 2
@@ -60,7 +60,7 @@ let base = 0
 let estimate = 0
 let tlimit = 0
 let tmax = 0
-let steps = 100
+let steps = 400
 let farad = 0
 let word = 0
 let level = 0
@@ -115,23 +115,23 @@ while index < 7
   alterparam code = $&word
   alterparam supply = $&level
   if index = 0
-    let estimate = 12u / 2.3
-    let tmax = 50n
+    let estimate = 12u / 3.3
+    let tmax = 25n
   else
     * the period doubles for every 0.1 V below the corner's supply, as the tt runs showed
     let estimate = base * loads[index] / 1.4 * exp(6.93 * (corner - level))
     let tmax = estimate / steps
   end
-  let tlimit = 2.3 * estimate
+  let tlimit = 3.3 * estimate
   let rises = 0
   let attempts = 0
-  while rises < 2 & attempts < 5
+  while rises < 3 & attempts < 6
     reset
     tran $&tmax $&tlimit 0 $&tmax
     let attempts = attempts + 1
     if time[length(time) - 1] < 0.99 * tlimit
       * the run stopped early, and a longer one would stop at the same point
-      let attempts = 5
+      let attempts = 6
     end
     let high_s = v(clk_s) gt $&half
     let high_r = v(clk_r) gt $&half
@@ -144,10 +144,10 @@ while index < 7
     end
     let tlimit = 2 * tlimit
   end
-  meas tran s_start when v(clk_s)=$&half rise=1
-  meas tran s_stop when v(clk_s)=$&half rise=2
-  meas tran r_start when v(clk_r)=$&half rise=1
-  meas tran r_stop when v(clk_r)=$&half rise=2
+  meas tran s_start when v(clk_s)=$&half rise=2
+  meas tran s_stop when v(clk_s)=$&half rise=3
+  meas tran r_start when v(clk_r)=$&half rise=2
+  meas tran r_stop when v(clk_r)=$&half rise=3
   let s_period = s_stop - s_start
   let r_period = r_stop - r_start
   if index = 0

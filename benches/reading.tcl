@@ -21,10 +21,8 @@ set cases [list \
     [list low $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) 2.0] \
     [list high $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) 5.0]]
 
-# The conversion bench with the project's own files read in. Icarus gets its
-# design through a link in the case folder, because ngspice lowers the case of sim_args.
-proc expand {path place} {
-    global root
+# The conversion bench with the project's own files read in
+proc expand {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -34,12 +32,8 @@ proc expand {path place} {
             continue
         }
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> name]} {
-            lappend lines [expand [file normalize [file join [file dirname $path] $name]] $place]
+            lappend lines [expand [file normalize [file join [file dirname $path] $name]]]
             continue
-        }
-        if {[regsub {\$ROOT/build/controller\.vvp} $line ./controller.vvp line]} {
-            file delete [file join $place controller.vvp]
-            file link -symbolic [file join $place controller.vvp] [file join $root build controller.vvp]
         }
         lappend lines $line
     }
@@ -55,7 +49,7 @@ proc run_case {name supply temperature sensor} {
     puts $channel "* Reading case $name: $sensor pF at $supply V and $temperature C"
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel [expand [file join $root benches conversion.sp] $place]
+    puts $channel [expand [file join $root benches conversion.sp]]
     puts $channel ".param vdd=$supply"
     puts $channel ".param cs_value=${sensor}p"
     puts $channel ".temp $temperature"

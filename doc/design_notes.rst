@@ -152,30 +152,95 @@ the dummy switches, one counter flip-flop on the clock, period over clock rises
      -
 
 Backward Euler with reltol 1e-4 and a cap of about 1/50 to 1/400 of the
-period keeps the period within 0.3 % of the reference. The cap costs little,
-because the ring's edges, not its ramps, take most of the points: in one period
-at the 400 ns cap, 250 of 396 accepted points have steps under 10 ns. The
-second-order methods take far fewer points through an edge but let the Schmitt
-stage's latch set and clear inside one step, which shortens the period, and
-they stop on NaN more often. Two rings at 3.5 pF and code 10 (the Schmitt
-stage built with a kit multiplexer in place of the latch, which gives the same
-periods within 0.3 %) gave a ratio of 1.036555 at the reference setting and
-1.036119 at reltol 1e-4 with a 400 ns cap, 0.042 % apart.
+period keeps the period of one ring at tt within 0.3 % of the reference. The
+cap costs little, because the ring's edges, not its ramps, take most of the
+points: in one period at the 400 ns cap, 250 of 396 accepted points have steps
+under 10 ns. The second-order methods take far fewer points through an edge
+but let the Schmitt stage's latch set and clear inside one step, which shortens
+the period, and they stop on NaN more often.
 
-The controller's d_cosim corrupts the heap
-------------------------------------------
+The benches now use backward Euler at reltol 3e-5 with the step capped at 1/400
+of the ring period, because reltol 1e-4 was not close enough at slow. Two
+rings with the rail-switched array at Cs 3.5 pF and code 10, second and third
+periods after the 0 V start, against the reference setting (reltol 1e-5, 5 ns
+cap):
 
-The aborts with "corrupted size vs. prev_size" and one hang of a whole-circuit
-run (both threads of the Icarus shim waiting on each other, seen with gdb) come
-from ngspice's d_cosim itself. valgrind on a deck of the controller alone
-(input bridges, d_cosim, output bridges and one kit buffer, 3 µs) shows a
-memmove inside ngspice writing just past a block whose size grows with the
-circuit, and this happens with the Icarus and with the Verilator back-end. The
-same deck with the d_cosim instance replaced by an XSPICE buffer is clean. The
-Verilator shim of ngspice also frees its simulation context at the end of its
-set-up when the Verilog uses delays. The controller now runs in the benches as
-XSPICE gates and flip-flops that Yosys makes from the same SystemVerilog at
-build time.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - Sensor period
+     - Reference period
+     - Ratio against the reference setting
+     - Iterations
+   * - tt, reltol 1e-5, 5 ns (reference)
+     - 20.910 µs
+     - 20.148 µs
+     - 1.037820
+     -
+   * - tt, reltol 1e-4, 210 ns (1/100)
+     - −0.13 %
+     - −0.20 %
+     - +0.074 %
+     -
+   * - tt, reltol 3e-5, 52 ns (1/400)
+     - −0.05 %
+     - −0.06 %
+     - +0.004 %
+     -
+   * - slow, reltol 1e-5, 5 ns (reference)
+     - 73.000 µs
+     - 75.836 µs
+     - 0.962597
+     - 147,203 for 320 µs
+   * - slow, reltol 1e-4, 750 ns (1/100)
+     - −0.59 %
+     - −0.76 %
+     - +0.17 %
+     - 16,415
+   * - slow, reltol 1e-4, 190 ns (1/400)
+     - −0.61 %
+     - −0.60 %
+     - −0.02 %
+     - 16,900
+   * - slow, reltol 5e-5, 190 ns
+     - −0.49 %
+     - −0.49 %
+     - +0.01 %
+     - 22,472
+   * - slow, reltol 3e-5, 190 ns
+     - −0.41 %
+     - −0.43 %
+     - +0.01 %
+     - 29,020
+
+These were hand runs of the ``ratio`` deck's netlist with one case each.
+
+The controller's bridges corrupt the heap under backward Euler
+--------------------------------------------------------------
+
+The whole-circuit runs aborted with "corrupted size vs. prev_size", and one
+hung with both threads of the Icarus shim waiting on each other (seen with
+gdb). valgrind on a deck of the controller alone (input bridges, the
+controller, output bridges and one kit buffer, 3 µs) shows a memmove inside
+ngspice writing just past a block whose size grows with the circuit. The cause
+is in ngspice: at set-up it makes four state vectors, and the XSPICE bridges
+ask for more state later through ``cm_analog_alloc``, which enlarges only the
+vectors up to ``maxord`` + 1. Under ``maxord=1`` the fourth one stays short,
+and the first time point copies the whole state into it. One adc_bridge or one
+dac_bridge alone shows it, and with ``maxord=2`` the same decks are clean.
+Besides this, the Verilator shim of d_cosim frees its simulation context at the
+end of its set-up when the Verilog uses delays, and later reads it.
+
+The controller now runs in the benches as XSPICE gates and flip-flops that
+Yosys makes from the same SystemVerilog at build time (158 gates and 34
+flip-flops). A miter of the RTL and the gates in Yosys found no difference over
+40 cycles from reset with free inputs, a deliberately broken netlist failed it,
+and 3000 random samples in Icarus and ngspice agreed. That removes the threads
+and the shim, but the bridges remain, so the heap is still overrun under
+backward Euler. The whole-circuit benches need either ``maxord=2``, which lets
+the Schmitt latch set and clear inside a step, or an ngspice with the state
+vectors sized after the bridges.
 
 A whole conversion takes hours and does not finish
 --------------------------------------------------
@@ -235,3 +300,26 @@ The first hand runs were flattered by the bench: ngspice's operating point
 starts a floating plate near the rail, which is not where a park leaves it.
 The ratio bench now starts every bottom plate where a park at the top of the
 swing leaves it.
+
+The first sign timing run at the slow corner did not finish
+-----------------------------------------------------------
+
+The first run of ``benches/sign_timing.sp`` at ss, 0.4 V, 0 C used 20 µs
+source periods and a step cap of a hundredth of a period, and had not finished
+after 20 CPU-minutes, so it was stopped. A 60 µs slice showed the cost. Each
+clock edge takes 50 to 200 time points at that corner, a third of them
+rejected, at about 8 ms a Newton iteration for the counter's PSP devices, and
+the operating point took 35 s of gmin and source stepping with the default
+solver. Because the edges and not the idle time set the cost, the periods were
+doubled to 40 µs, which also leaves room for the 3.3 µs ripple of the
+reference counter, and the cap was set to a fiftieth of a period. The run then
+took 20 CPU-minutes for 65 reference periods. With ``.option klu`` in the
+corner header of the hand run, the operating point converged at once.
+
+In the same slice the sensor's first edge after ``vdd_ok`` rose, 0.56 µs after
+the counters left reset, was not counted, and the sensor parked at its next
+edge. A kit flip-flop at that corner needs about 0.8 µs between its data and
+its clock, and the release of its reset appears to need about as long. The
+rings do not mind, because after a park each ring's next counted edge is most
+of a period away, but the bench places its first edges well clear of the
+release.

@@ -167,23 +167,194 @@ cases by hand.
      - ``startup`` at ss (pending)
    * - R14
      - high
-     - A whole transistor-level conversion (about 900 PSP devices, 144 ring
-       periods) advanced about 10 µs of simulated time per CPU-minute at tt,
-       so one conversion needs about five CPU-hours. The rows need 57
-       conversions. ngspice also stalled with "timestep too small" in every
-       whole-circuit run whose step was allowed to grow past about 100 ns, with
-       the trapezoidal or second-order gear method.
-     - Backward Euler (gear, order 1) with the step capped at 50 ns runs the
-       rings and the kit cells without stalls. The whole-circuit benches are
-       kept out of the sign-off run and run as make targets; their rows stay
-       pending until a conversion costs minutes, not hours.
+     - A whole transistor-level conversion (813 PSP devices, 144 reference
+       periods) costs about 8,000 Newton iterations a ring period at 11 ms
+       each, about 2.8 CPU-hours at tt. The rows need 57 conversions. ngspice
+       also stops on NaN about once in every hundred or two hundred ring edges
+       (doc/design_notes.rst), and a conversion has about 600.
+     - None yet. Backward Euler at reltol 1e-4 with a step cap keeps the
+       period within 0.3 % of a tight run and makes the NaN stops rare, not
+       absent. The whole-circuit benches are kept out of the sign-off run and
+       their rows stay pending until a conversion costs minutes and finishes.
      - run table below; ``benches/long.toml``
+
+Second review of the plan
+-------------------------
+
+The plan and the first cut's edge counter and controller were reviewed a
+second time, by reading alone, and four cases were raised. Each was checked
+against the circuits. S1 to S3 were simulated on the schematic with
+``benches/sign_timing.sp``, which runs the edge counter alone through a start
+park and four ΔΣ frames. Pulse sources through kit inverters stand in for the
+rings, kit buffers carry ``vdd_ok``, ``hold`` and ``sigma``, and ``done`` and
+``ahead`` each pass a ``bridge_delay`` as they do into the controller. The
+figures come from one hand run of that bench at ss, 0.4 V, 0 C (mos_ss,
+cap_wcs, res_wcs), which took 20 CPU-minutes. The ``ahead`` flip-flop near its
+setup point was simulated in a separate hand run of that flip-flop alone with
+its loads, at the same corner, whose deck is not kept. S4 was only read. The
+code-change window below uses the rings' periods at ss, 0.4 V, 0 C, 72.6 µs
+for the sensor at 3.5 pF and 75.3 µs for the reference at code 10, from a
+``ratio`` run at that corner without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - S1
+     - high
+     - At Cs 2.07 pF (N = 3, residue 0.35 unit) the sensor is at count 47,
+       0.08 cycle behind, at the third reference wrap. If lowering ``hold`` at
+       the third ΔΣ ``done`` let it freeze at edge 48 (16 in its 5-bit counter,
+       the SAR stop state), the reference would run the fourth frame alone and
+       the reading would be 3.625 instead of 3.375.
+     - Already handled. The SAR stop needs ``sigma`` low, and ``sigma`` stays
+       high through all four ΔΣ frames, so ``hold`` never reaches the
+       sensor's stop. The sensor parks at its first edge after the reference
+       stops at the fourth wrap (``sigma_stop``), and ``ahead`` latches the
+       last sign at that wrap.
+     - ``sign_timing`` at ss. ``hold`` fell 5.0 µs after the third counted
+       reference edge and the sensor's edge 48 came 1.0 µs later. ``run_s``
+       stayed at 0.400 V through the fourth frame, and the sensor parked
+       13.5 µs after the fourth wrap, at its next edge.
+   * - S2
+     - medium
+     - At Cs 2.1 pF (N = 3, residue 1/2) the sensor edge that carries its MSB
+       can coincide with the reference wrap that raises ``done``. If ``ahead``
+       changed while ``done`` clocked the controller, codes 00011 and 00100,
+       which differ in three flops, could be taken as 00111.
+     - Partly handled, still open. The sign is taken into one flip-flop at the
+       wrap, so no counter bit reaches the controller, and at ss ``ahead``
+       arrives there 0.49 µs (falling) and 0.61 µs (rising) before ``done``.
+       ``done`` is not delayed for that flip-flop to resolve, though. It
+       goes either way for a sign 0.80 µs before its clock, and its clock to
+       output grows from 0.82 µs to 1.19 µs for a sign 150 ns earlier than
+       that, 1.79 µs for 100 ns and 5.6 µs for 30 ns. A sign within about
+       0.13 µs of that point (0.2 % of a period) still reaches the
+       controller after ``done``. ``done`` also comes 5.19 µs
+       after the counted reference edge, against a window of 1.5 µs (2 % of
+       75 µs), because the reference counter ripples for 3.3 µs. Listed in
+       ``signoff/pending`` as ``sign_to_done``.
+     - ``sign_timing`` at ss (``input_margin``, ``edge_to_done``,
+       ``window_margin``); the flip-flop hand run
+   * - S3
+     - high
+     - The sensor counter's MSB alone has the wrong sign at every second
+       reference wrap. A sensor just ahead reads 16 (MSB 1) at the first wrap
+       but 32, which is 0, at the second.
+     - Already handled. A parity flip-flop toggles at each reference wrap and
+       is cleared with the counters at every park. The sign is the MSB XOR
+       the parity, latched into ``ahead`` at the wrap. The model must use the
+       same definition when it is built.
+     - ``sign_timing`` at ss. The sensor led by 0.35 and 0.1 period at the
+       first two wraps and lagged by 0.15 and 0.4 at the last two. The MSB
+       read 1, 0, 0, 1 and ``ahead`` read 1, 1, 0, 0, so the MSB alone was
+       wrong at the second and fourth wraps and ``ahead`` was right at all
+       four.
+   * - S4
+     - medium
+     - The SNDR figure is taken in a continuous ΔΣ stream, but the controller
+       always parks after the fourth ΔΣ frame and starts a new conversion, so
+       it can never enter that stream.
+     - Not built yet. A ``stream`` input is to keep ``hold`` and ``sigma``
+       high after the SAR search, with the N step of R7. Listed in
+       ``signoff/pending`` as ``stream_mode``.
+     - read only; ``sndr`` row (pending)
+
+Review of the rail-switched array
+---------------------------------
+
+The array's groups were moved to the rail and the counted edge to the upper
+threshold (doc/design_notes.rst). The change was reviewed from the
+specification, the plan and a page that describes the change, without the
+circuits. The reviewer worked cases by hand from the PDK's extraction rules and
+ran short stand-ins built from the kit's devices, with assumed ring currents
+and an ideal turn-around that exists only in those stand-ins. R19 and R20
+were found in our own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - R15
+     - high
+     - Each 0.2 pF unit has about 2.6 fF from its bottom plate to the
+       substrate (the metal under the MIM, from the PDK's extraction rules),
+       which the kit's ``cap_cmim`` model leaves out. An off group adds it to
+       the reference node and an on group does not, so the nodes differ by
+       about 97 fF, against 20 fF in the budget. After the trim the reading is
+       2.1 % low at 2.0 pF and the budget reaches 5.9 %.
+     - Open. The layout is to put matching plates on the sensor node or draw
+       Cd about half a unit smaller, checked at codes 0 and 31 on the
+       extracted nodes. Listed in ``signoff/pending`` as
+       ``bottom_plate_parasitic``.
+     - extracted ``reading`` and ``supply_ratio`` (layout not drawn yet)
+   * - R16
+     - medium
+     - The two-PMOS switch of group 16 is 97 kΩ at ss, 0.4 V, 0 C and
+       7.7 kΩ at 0.6 V. At each turn-around the node steps by the current
+       times that resistance, so in the stand-in ring (period about 165 µs)
+       the reference ran 0.71 % short at 0.4 V and 0.29 % short at 0.6 V, a
+       supply change of 0.42 % from the switches alone.
+     - Watched. Our ring runs at about 75 µs there, and ``ratio`` at slow
+       without mismatch gave a change of 0.13 %. Wider switches leak more at
+       fast, so any change trades the two corners.
+     - ``supply_ratio`` at slow with 8 samples
+   * - R17
+     - low
+     - A ring now freezes at the top of its swing, where an off group's plate
+       sits closest to the rail and its switch leaks most (0.74 nA for group
+       16 at ff, 70 C). The parked reference node drifts down 51 mV in 1 ms
+       at code 01010 and 132 mV in 10 ms at code 00000, which biases the first
+       SAR decision by about 0.18 unit near 4.6 pF; about 0.05 unit survives
+       the ΔΣ frames.
+     - Open. Parking and idling at code 11111 would leave nothing floating.
+       Listed in ``signoff/pending`` as ``park_leakage``.
+     - a park of several milliseconds at fast (no bench yet)
+   * - R18
+     - low
+     - The on groups' plates sit on the rail, so the sag of the storage
+       capacitor at each sensor cycle (about 2.4 mV at tt) reaches the
+       reference node at 0.57 of its size and the sensor node not at all. It
+       moves a crossing by up to 0.65 % of a period with the rings' relative
+       phase, about ±0.06 unit of dead zone.
+     - Open. The fine Cs sweep across one unit at tt, 0.4 V, as a make
+       target, is to show it. Listed with the whole-circuit rows.
+     - fine Cs sweep (not built yet)
+   * - R19
+     - high
+     - Whole-circuit runs aborted with "corrupted size vs. prev_size" and one
+       hung. Under ``maxord=1`` ngspice leaves one state vector short after
+       the XSPICE bridges add their state, and writes past it (valgrind); the
+       Icarus shim hung, and the Verilator shim reads freed memory.
+     - Partly fixed. The controller runs as XSPICE gates that Yosys makes from
+       the same SystemVerilog, checked equal to the RTL, so no shim or thread
+       is left. The bridges still overrun the heap under backward Euler.
+     - ``benches/controller_step.sp``; valgrind on the controller's deck
+   * - R20
+     - high
+     - A Newton step can turn every node into NaN when a fast edge lands in a
+       long step, and ngspice never recovers. It voids a ``ratio`` run about
+       one time in two and stops any whole conversion.
+     - None found. Backward Euler, reltol 1e-4 and a step cap of 1/100 of the
+       period make it rare. ``stop`` and ``resume`` are not used, because they
+       bring it on.
+     - ``ratio`` runs in CI; design notes
 
 Run table
 ---------
 
 CPU times were measured on this project's machine with one thread per
-ngspice process.
+ngspice process, while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +368,8 @@ ngspice process.
      - supply_ratio
      - 3 × 8
      - none
-     - about 12 minutes at tt and at slow without mismatch; up to the 25-minute limit with it
+     - 3.2 minutes at tt and 7.6 minutes at slow without mismatch (two
+       periods a case; the bench now measures one, after the first)
    * - ``por``
      - por_release
      - 3 × 4
@@ -207,7 +379,8 @@ ngspice process.
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
      - 1
-     - about 5 h at tt, estimated from 107 µs of simulated time in 11 minutes
+     - about 2.8 h at tt, estimated from the first 100 µs (39,856 iterations
+       in 500 s, 50 ns cap); no conversion has finished
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V
@@ -218,3 +391,8 @@ ngspice process.
      - 3 × 3
      - 3
      - not run
+   * - ``sign_timing``
+     - none (S2)
+     - 1, by hand at ss, 0.4 V, 0 C
+     - none
+     - 20 minutes

@@ -29,29 +29,31 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 
 ## Status
 
-The blocks exist as a first cut on transistors. The whole circuit does not
-yet complete a conversion inside the sign-off run, because one transistor-level
-conversion takes hours of CPU time in ngspice (see `doc/design_review.rst`,
-row R14). Every row that is not met is listed in `signoff/pending` with its
-reason.
+The blocks exist on transistors, and the ratio and power-on reset benches run
+in the sign-off run. The whole circuit does not yet complete a conversion: one
+transistor-level conversion costs about 2.8 CPU-hours in ngspice, and ngspice
+stops on NaN about once in every hundred or two hundred ring edges, where a
+conversion has about 600 (`doc/design_review.rst`, R14 and R20). Every row
+that is not met is listed in `signoff/pending` with its reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met | 0.289 to 0.293 V tt, 0.306 to 0.308 V slow, 0.248 to 0.252 V fast (4 mismatch samples each) | the sign-off run (`.ci/run`), schematic |
-| supply_ratio | at most 2 % | pending | 0.41 % at tt and 0.66 % at slow without mismatch, in runs that the sign-off voids (a stalled transient at tt, a load case cut short at slow); none at fast, where the 0.6 V run stalled and 0.4 V gave a ratio of 0.914 against 1.042 at 0.5 V | `signoff sim signoff/capread.toml ratio --samples 0`, schematic |
-| conversion_typical | at most 5 % | pending | none | `make conversion` (about five CPU-hours), not completed |
+| por_release | 0.20 to 0.37 V | met | 0.289 to 0.293 V tt, 0.306 to 0.308 V slow, 0.248 to 0.252 V fast (4 mismatch samples each) | the sign-off run of the previous revision, schematic |
+| supply_ratio | at most 2 % | pending | 0.052 % at tt and 0.13 % at slow without mismatch; at fast 1.75 % from a run that ngspice stopped three times, which the sign-off voids; 0.25 % at fast in hand runs of the two rings | `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic; hand runs from netlist copies, schematic |
+| conversion_typical | at most 5 % | pending | none; no conversion has finished | `make conversion`, not completed |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
 | startup | at most 1 conversion | pending | none | not run |
-| edge_counter | no edge error | pending | none | the start park and restart were seen in a hand run of the edge counter alone; no whole frame yet |
+| edge_counter | no edge error | pending | the counter alone counted four ΔΣ frames with the right sign at every wrap at ss, 0.4 V, 0 C | `benches/sign_timing.sp`, hand run, schematic |
 | reading_error | at most 5 % | pending | none | not run |
 | sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | as locked | pending | none | the controller's own bench, reset test and flow are not built |
 
 Every figure above comes from the schematic (xschem netlists with estimated
-wire loads); nothing is drawn or extracted yet. The rings run at about
-48 kHz at 3.5 pF, tt, 0.5 V (a period of 20.8 µs in the `ratio` run above).
+wire loads); nothing is drawn or extracted yet. The rings run at about 48 kHz
+at 3.5 pF, tt, 0.5 V (a period of 20.9 µs) and at about 13 kHz at slow, 0.4 V
+(72.6 µs), in the `ratio` runs above.
 
 ## Sign-off
 
@@ -67,9 +69,11 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
     make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
     make test          # the measurement scripts' own tests
 
-`make conversion` runs for about five CPU-hours (see R14). `make ratio` and
-`make por` run the block benches of the sign-off run at the typical corner in
-a few minutes.
+`make conversion` would run for about three CPU-hours and so far has always
+been stopped by ngspice first (see R14 and R20). `make ratio` and `make por`
+run the block benches of the sign-off run at the typical corner in a few
+minutes. The controller is built by Yosys into XSPICE gates for the benches,
+and `make test` also checks that converter.
 `.ci/run` does what CI does: it builds everything from source, runs the tests
 and then `signoff run` on each configuration in `signoff/`.
 
@@ -80,8 +84,8 @@ and then `signoff run` on each configuration in `signoff/`.
 | `xschem/` | leaf cells as xschem schematics, each with the reason for every device size beside the device |
 | `spice/` | the levels above the leaves: `cco`, `edge_counter`, `code_drivers`, `capread_core` |
 | `rtl/controller.sv` | SAR and ΔΣ controller |
-| `benches/` | ngspice benches, the solar-cell model and the controller's d_cosim wrapper |
-| `scripts/` | Tcl measurement scripts that turn waveforms into figures |
+| `benches/` | ngspice benches, the solar-cell model and the controller's wrapper of kit-cell delays and bridges |
+| `scripts/` | Tcl measurement scripts that turn waveforms into figures, and the converter from Yosys's netlist to XSPICE gates |
 | `tests/` | tests of those scripts; `tests/cases/` holds their inputs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design notes |
