@@ -51,9 +51,9 @@ let corner = vdd_corner
 * return NaN and ngspice never recovers (see the design notes). ngspice's stop and resume
 * restart the step control and led to the same failure, so every case is one plain run.
 * Each case runs until both clocks have risen three times and takes the period from the
-* second rise to the third; the first period from the 0 V start runs about 2 % short. A run found too short is
-* repeated twice as long, five times at most; the first case starts from 12 us and sets the
-* estimate for the rest.
+* second rise to the third, because the first period from the 0 V start runs about 2 %
+* short. A run found too short is repeated twice as long, five times at most; the first
+* case starts from 12 us and sets the estimate for the rest.
 * Vectors that outlive a run are made here, in the constants plot.
 let half = corner / 2
 let base = 0

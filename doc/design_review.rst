@@ -168,12 +168,12 @@ cases by hand.
    * - R14
      - high
      - A whole transistor-level conversion (813 PSP devices, 144 reference
-       periods) costs about 8,000 Newton iterations a ring period at 11 ms
-       each, about 2.8 CPU-hours at tt. The rows need 57 conversions. ngspice
+       periods) costs about 7,600 Newton iterations a ring period at 11 ms
+       each, about three CPU-hours at tt. The rows need 57 conversions. ngspice
        also stops on NaN about once in every hundred or two hundred ring edges
        (doc/design_notes.rst), and a conversion has about 600.
-     - None yet. Backward Euler at reltol 1e-4 with a step cap keeps the
-       period within 0.3 % of a tight run and makes the NaN stops rare, not
+     - None yet. Backward Euler at reltol 3e-5 with a step cap keeps the
+       period within 0.5 % of a tight run and makes the NaN stops rare, not
        absent. The whole-circuit benches are kept out of the sign-off run and
        their rows stay pending until a conversion costs minutes and finishes.
      - run table below; ``benches/long.toml``
@@ -305,9 +305,13 @@ were found in our own runs.
        times that resistance, so in the stand-in ring (period about 165 µs)
        the reference ran 0.71 % short at 0.4 V and 0.29 % short at 0.6 V, a
        supply change of 0.42 % from the switches alone.
-     - Watched. Our ring runs at about 75 µs there, and ``ratio`` at slow
-       without mismatch gave a change of 0.13 %. Wider switches leak more at
-       fast, so any change trades the two corners.
+     - Open. ``ratio`` at slow without mismatch gave a change of 0.39 %
+       (0.080 % at tt, 0.13 % at fast), close to this estimate. With
+       mismatch one slow sample of eight reached 2.09 % and three fast samples
+       2.24 to 3.33 %, with the ratio highest at 0.4 V; the small switches'
+       threshold mismatch is the first suspect. Wider switches leak more at
+       fast, so any change trades the two corners. ``supply_ratio`` stays in
+       ``signoff/pending``.
      - ``supply_ratio`` at slow with 8 samples
    * - R17
      - low
@@ -345,8 +349,9 @@ were found in our own runs.
      - A Newton step can turn every node into NaN when a fast edge lands in a
        long step, and ngspice never recovers. It voids a ``ratio`` run about
        one time in two and stops any whole conversion.
-     - None found. Backward Euler, reltol 1e-4 and a step cap of 1/100 of the
-       period make it rare. ``stop`` and ``resume`` are not used, because they
+     - None found. Backward Euler, reltol 3e-5 and a step cap of 1/400 of the
+       period make it rare: the three ``ratio`` runs at those settings, one a
+       corner, had none. ``stop`` and ``resume`` are not used, because they
        bring it on.
      - ``ratio`` runs in CI; design notes
 
@@ -354,7 +359,9 @@ Run table
 ---------
 
 CPU times were measured on this project's machine with one thread per
-ngspice process, while other runs shared the machine.
+ngspice process, while other runs shared the machine. The whole sign-off run
+(``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 35.5 minutes
+and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -368,8 +375,9 @@ ngspice process, while other runs shared the machine.
      - supply_ratio
      - 3 × 8
      - none
-     - 3.2 minutes at tt and 7.6 minutes at slow without mismatch (two
-       periods a case; the bench now measures one, after the first)
+     - 9.1 minutes at tt, 10.0 at slow and 11.9 at fast without mismatch,
+       over the 3 minutes we aimed at; reltol 3e-5, which the periods at slow
+       need, costs most of it
    * - ``por``
      - por_release
      - 3 × 4
@@ -379,8 +387,8 @@ ngspice process, while other runs shared the machine.
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
      - 1
-     - about 2.8 h at tt, estimated from the first 100 µs (39,856 iterations
-       in 500 s, 50 ns cap); no conversion has finished
+     - about 3 h at tt, estimated from the first 60 µs (21,803 iterations in
+       232 s at reltol 3e-5, 50 ns cap); no conversion has finished
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V

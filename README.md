@@ -31,15 +31,15 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 
 The blocks exist on transistors, and the ratio and power-on reset benches run
 in the sign-off run. The whole circuit does not yet complete a conversion: one
-transistor-level conversion costs about 2.8 CPU-hours in ngspice, and ngspice
+transistor-level conversion costs about three CPU-hours in ngspice, and ngspice
 stops on NaN about once in every hundred or two hundred ring edges, where a
 conversion has about 600 (`doc/design_review.rst`, R14 and R20). Every row
 that is not met is listed in `signoff/pending` with its reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met | 0.289 to 0.293 V tt, 0.306 to 0.308 V slow, 0.248 to 0.252 V fast (4 mismatch samples each) | the sign-off run of the previous revision, schematic |
-| supply_ratio | at most 2 % | pending | 0.052 % at tt and 0.13 % at slow without mismatch; at fast 1.75 % from a run that ngspice stopped three times, which the sign-off voids; 0.25 % at fast in hand runs of the two rings | `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic; hand runs from netlist copies, schematic |
+| por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | the sign-off run (`.ci/run` on a clean clone), schematic |
+| supply_ratio | at most 2 % | pending | with mismatch (8 samples a corner) 0.08 to 0.84 % at tt, 0.20 to 2.09 % at slow and 0.15 to 3.33 % at fast; without mismatch 0.080 %, 0.39 % and 0.13 % | the sign-off run (`.ci/run` on a clean clone), schematic; `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic |
 | conversion_typical | at most 5 % | pending | none; no conversion has finished | `make conversion`, not completed |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
@@ -52,8 +52,8 @@ that is not met is listed in `signoff/pending` with its reason.
 
 Every figure above comes from the schematic (xschem netlists with estimated
 wire loads); nothing is drawn or extracted yet. The rings run at about 48 kHz
-at 3.5 pF, tt, 0.5 V (a period of 20.9 µs) and at about 13 kHz at slow, 0.4 V
-(72.6 µs), in the `ratio` runs above.
+at 3.5 pF, tt, 0.5 V (a period of 20.9 µs) and at about 14 kHz at slow, 0.4 V
+(72.7 µs), in the `ratio` runs above.
 
 ## Sign-off
 
