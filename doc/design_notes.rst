@@ -96,7 +96,7 @@ out, ran through. At reltol 1e-4 most ratio runs stopped in one of their seven
 cases (runs at tt with step caps of 1/50, 1/100 and 1/200 of the period each
 stopped once, and in different cases, and a run at fast stopped three times).
 At reltol 3e-5 with a cap of 1/400 of the period, one run at each corner
-without mismatch had no stop. ngspice's ``stop when`` and ``resume`` restart
+without mismatch and the 24 runs with mismatch of a sign-off run had no stop. ngspice's ``stop when`` and ``resume`` restart
 the step control and brought it on at once, so the benches use none.
 
 Settings tried on one ring alone at tt, 0.5 V, Cs 3.5 pF through its lead with
@@ -257,8 +257,9 @@ iterations a period. A conversion is 144 reference periods, so it costs about
 2.8 CPU-hours, against a budget of 10 CPU-minutes. No setting that we found
 brings the edges below a few hundred points each with backward Euler, and the
 second-order methods stop on NaN. In the ratio runs at reltol 1e-4 the NaN
-stops came about once in every hundred or two hundred ring edges, and a conversion has about
-600, so a whole conversion does not finish in one run either.
+stops came about once in every hundred or two hundred ring edges, and a
+conversion has about 600, so no whole conversion finished at that tolerance.
+Whether one finishes at reltol 3e-5 is not known yet.
 
 With the controller as gates, the bridges' 1 ns edges and ``xtrtol`` at 7, the
 first 60 µs at reltol 3e-5 took 21,803 iterations (3,545 accepted and 2,196

@@ -169,9 +169,9 @@ cases by hand.
      - high
      - A whole transistor-level conversion (813 PSP devices, 144 reference
        periods) costs about 7,600 Newton iterations a ring period at 11 ms
-       each, about three CPU-hours at tt. The rows need 57 conversions. ngspice
-       also stops on NaN about once in every hundred or two hundred ring edges
-       (doc/design_notes.rst), and a conversion has about 600.
+       each, about three CPU-hours at tt. The rows need 57 conversions. At
+       reltol 1e-4 ngspice also stopped on NaN about once in every hundred or
+       two hundred ring edges (R20), and a conversion has about 600.
      - None yet. Backward Euler at reltol 3e-5 with a step cap keeps the
        period within 0.5 % of a tight run and makes the NaN stops rare, not
        absent. The whole-circuit benches are kept out of the sign-off run and
@@ -347,11 +347,11 @@ were found in our own runs.
    * - R20
      - high
      - A Newton step can turn every node into NaN when a fast edge lands in a
-       long step, and ngspice never recovers. It voids a ``ratio`` run about
-       one time in two and stops any whole conversion.
+       long step, and ngspice never recovers. At reltol 1e-4 it voided most
+       ``ratio`` runs, and it stops any whole conversion.
      - None found. Backward Euler, reltol 3e-5 and a step cap of 1/400 of the
-       period make it rare: the three ``ratio`` runs at those settings, one a
-       corner, had none. ``stop`` and ``resume`` are not used, because they
+       period make it rare: the three ``ratio`` runs at those settings without
+       mismatch and the 24 of the sign-off run had none. ``stop`` and ``resume`` are not used, because they
        bring it on.
      - ``ratio`` runs in CI; design notes
 

@@ -31,10 +31,11 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 
 The blocks exist on transistors, and the ratio and power-on reset benches run
 in the sign-off run. The whole circuit does not yet complete a conversion: one
-transistor-level conversion costs about three CPU-hours in ngspice, and ngspice
-stops on NaN about once in every hundred or two hundred ring edges, where a
-conversion has about 600 (`doc/design_review.rst`, R14 and R20). Every row
-that is not met is listed in `signoff/pending` with its reason.
+transistor-level conversion costs about three CPU-hours in ngspice, and at the
+looser tolerance that the first runs used ngspice stopped on NaN about once in
+every hundred or two hundred ring edges, where a conversion has about 600
+(`doc/design_review.rst`, R14 and R20). Every row that is not met is listed in
+`signoff/pending` with its reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
