@@ -91,13 +91,14 @@ traps set from gdb were found cleared again at the next device evaluation.
 
 The jump comes where a fast regenerative event falls inside a step that the
 slow ramp allowed. It is chaotic: one ratio case at Cs 3.5 pF stopped at
-1.45 µs, and the same case, with only the preceding runs of the bench left
-out, ran through. At reltol 1e-4 most ratio runs stopped in one of their seven
-cases (runs at tt with step caps of 1/50, 1/100 and 1/200 of the period each
-stopped once, and in different cases, and a run at fast stopped three times).
-At reltol 3e-5 with a cap of 1/400 of the period, one run at each corner
-without mismatch and the 24 runs with mismatch of a sign-off run had no stop. ngspice's ``stop when`` and ``resume`` restart
-the step control and brought it on at once, so the benches use none.
+1.45 µs, and the same case, with only the preceding runs of the bench left out, ran
+through. At reltol 1e-4 most ratio runs stopped in one of their seven cases
+(runs at tt with step caps of 1/50, 1/100 and 1/200 of the period each stopped
+once, and in different cases, and a run at fast stopped three times). At
+reltol 3e-5 with a cap of 1/400 of the period, one run at each corner without
+mismatch and the 24 runs with mismatch of a sign-off run had no stop.
+ngspice's ``stop when`` and ``resume`` restart the step control and brought it
+on at once, so the benches use none.
 
 Settings tried on one ring alone at tt, 0.5 V, Cs 3.5 pF through its lead with
 the dummy switches, one counter flip-flop on the clock, period over clock rises
@@ -249,25 +250,25 @@ A whole conversion takes hours and does not finish
 Every Newton iteration evaluates every PSP device, at about 10 µs each
 (``perf`` shows the time in the model's own evaluation and in ``pow``), and
 ngspice's OSDI interface has no bypass for devices whose terminals did not
-move. The whole readout has 813 devices, and the edge counter and sequencer are
-638 of them. At tt with reltol 1e-4, a 50 ns cap and the controller in
+move. The whole readout has 813 devices, and the edge counter and sequencer
+are 638 of them. At tt with reltol 1e-4, a 50 ns cap and the controller in
 d_cosim, the first 100 µs (about five ring periods) took 39,856 iterations and
-500 s, about 11 ms an iteration and 8,000
-iterations a period. A conversion is 144 reference periods, so it costs about
-2.8 CPU-hours, against a budget of 10 CPU-minutes. No setting that we found
-brings the edges below a few hundred points each with backward Euler, and the
-second-order methods stop on NaN. In the ratio runs at reltol 1e-4 the NaN
-stops came about once in every hundred or two hundred ring edges, and a
-conversion has about 600, so no whole conversion finished at that tolerance.
-Whether one finishes at reltol 3e-5 is not known yet.
+500 s, about 11 ms an iteration and 8,000 iterations a period. A conversion is
+144 reference periods, so it costs about 2.8 CPU-hours, against a budget of 10
+CPU-minutes. No setting that we found brings the edges below a few hundred
+points each with backward Euler, and the second-order methods stop on NaN. In
+the ratio runs at reltol 1e-4 the NaN stops came about once in every hundred
+or two hundred ring edges, and a conversion has about 600, so no whole
+conversion finished at that tolerance. Whether one finishes at reltol 3e-5 is
+not known yet.
 
 With the controller as gates, the bridges' 1 ns edges and ``xtrtol`` at 7, the
 first 60 µs at reltol 3e-5 took 21,803 iterations (3,545 accepted and 2,196
 rejected points) and 232 s. The same 60 µs with the controller's outputs held
 by sources took 24,661 iterations, so the controller's events add nothing that
 shows at this scale. In the first cut the controller in d_cosim had tripled the
-work of its first 8 µs, mostly through ngspice cutting ``trtol`` to 1 for
-XSPICE devices.
+work of its first 8 µs, and ngspice had cut ``trtol`` to 1 there for every
+XSPICE device, which ``xtrtol`` now undoes.
 
 The supply sweep of the ratio bench computed nothing
 ----------------------------------------------------
