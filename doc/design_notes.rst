@@ -335,3 +335,29 @@ its clock, and the release of its reset appears to need about as long. The
 rings do not mind, because after a park each ring's next counted edge is most
 of a period away, but the bench places its first edges well clear of the
 release.
+
+The ratio moved with mismatch through the lower threshold at fast
+-----------------------------------------------------------------
+
+In the sign-off run of the rail-switched array, three of eight fast samples
+changed their ratio by 2.24 to 3.33 % over the supply, always highest at
+0.4 V, and one slow sample by 2.09 %. Hand runs of fast sample 7 at 3.5 pF and
+code 10, with the sample's own draws and chosen devices set back to their
+nominal parameters with ``alter`` after each reset, found the cause. With the
+low-threshold inverter of the Schmitt stage (XMPL 0.3u/20u, XMNL 2u/1u) made
+nominal in both rings the change fell from 3.33 % to 0.02 %. Making the whole
+array nominal changed nothing, stage A made it slightly worse (3.49 %), and the
+whole reference ring made nominal left 1.38 %, because the sensor ring
+contributes too.
+
+At fast and 0.4 V the lower threshold sits at only about 20 mV, below kT/q at
+70 C. The NMOS stack is in triode there, so the end of the discharge is nearly
+exponential and its time goes with ln(V_H/V_L). A 1 mV offset of V_L then
+moves the period by about 2 % at 0.4 V and 0.85 % at 0.6 V, where V_L is
+65 mV. The draws in sample 7 are ordinary (the reference's XMNL +2.25 mV,
+0.8 sigma), and the window's width hardly moved (218.5 against 219.1 mV), so a
+budget on the window's width misses it. The lower threshold has to rise to
+several kT/q at fast and 0.4 V (a longer XMNL or a stronger XMPL), or the
+inverter's devices grow. Neither is done yet. Slow sample 5 is not explained:
+making either skewed inverter or stage A nominal left 2.03 to 2.46 %.
+

@@ -273,7 +273,7 @@ threshold (doc/design_notes.rst). The change was reviewed from the
 specification, the plan and a page that describes the change, without the
 circuits. The reviewer worked cases by hand from the PDK's extraction rules and
 ran short stand-ins built from the kit's devices, with assumed ring currents
-and an ideal turn-around that exists only in those stand-ins. R19 and R20
+and an ideal turn-around that exists only in those stand-ins. R19 to R21
 were found in our own runs.
 
 .. list-table::
@@ -308,10 +308,11 @@ were found in our own runs.
      - Open. ``ratio`` at slow without mismatch gave a change of 0.39 %
        (0.080 % at tt, 0.13 % at fast), close to this estimate. With
        mismatch one slow sample of eight reached 2.09 % and three fast samples
-       2.24 to 3.33 %, with the ratio highest at 0.4 V; the small switches'
-       threshold mismatch is the first suspect. Wider switches leak more at
-       fast, so any change trades the two corners. ``supply_ratio`` stays in
-       ``signoff/pending``.
+       2.24 to 3.33 %, with the ratio highest at 0.4 V. At fast that is the
+       Schmitt stage's lower threshold (R21), not the switches: making the
+       whole array nominal in fast sample 7 changed nothing. Wider switches
+       leak more at fast, so any change trades the two corners.
+       ``supply_ratio`` stays in ``signoff/pending``.
      - ``supply_ratio`` at slow with 8 samples
    * - R17
      - low
@@ -344,6 +345,19 @@ were found in our own runs.
        the same SystemVerilog, checked equal to the RTL, so no shim or thread
        is left. The bridges still overrun the heap under backward Euler.
      - ``benches/controller_step.sp``; valgrind on the controller's deck
+   * - R21
+     - high
+     - At ff, 70 C and 0.4 V the Schmitt stage's lower threshold is about
+       20 mV, below kT/q, where the discharge through the triode stack is
+       nearly exponential. A 1 mV offset of that threshold moves the period by
+       about 2 % at 0.4 V and 0.85 % at 0.6 V, so ordinary mismatch of the
+       low-threshold inverter (0.8 sigma in fast sample 7) changed the ratio
+       by 3.33 % over the supply.
+     - Open. Raise the lower threshold at fast, 0.4 V to several kT/q, or
+       grow the low-threshold inverter's devices, and run the mismatch
+       sign-off again. Slow sample 5 (2.09 %) has another cause, not found.
+     - ``supply_ratio`` at fast and slow with 8 samples; hand runs of fast
+       sample 7 with chosen devices made nominal
    * - R20
      - high
      - A Newton step can turn every node into NaN when a fast edge lands in a
