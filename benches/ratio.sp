@@ -118,7 +118,7 @@ while index < 7
     let estimate = 12u / 3.3
     let tmax = 25n
   else
-    * the period doubles for every 0.1 V below the corner's supply, as the tt runs showed
+    * the period doubles for every 0.1 V below the corner's supply and halves above it
     let estimate = base * loads[index] / 1.4 * exp(6.93 * (corner - level))
     let tmax = estimate / steps
   end
