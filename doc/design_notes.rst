@@ -266,7 +266,9 @@ With the controller as gates, the bridges' 1 ns edges and ``xtrtol`` at 7, the
 first 60 µs at reltol 3e-5 took 21,803 iterations (3,545 accepted and 2,196
 rejected points) and 232 s. The same 60 µs with the controller's outputs held
 by sources took 24,661 iterations, so the controller's events add nothing that
-shows at this scale. In the first cut the controller in d_cosim had tripled the
+shows at this scale. At slow, 0.4 V, 0 C the first 225 µs (about three ring
+periods) took 17,874 iterations and 209 s, so a conversion there costs about
+2.8 CPU-hours, and at tt about 3.3. In the first cut the controller in d_cosim had tripled the
 work of its first 8 µs, and ngspice had cut ``trtol`` to 1 there for every
 XSPICE device, which ``xtrtol`` now undoes.
 

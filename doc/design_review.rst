@@ -402,8 +402,9 @@ in a second run that shared the machine with two other runs.
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
      - 1
-     - about 3 h at tt, estimated from the first 60 µs (21,803 iterations in
-       232 s at reltol 3e-5, 50 ns cap); no conversion has finished
+     - about 3.3 h at tt, from the first 60 µs (21,803 iterations in 232 s
+       at reltol 3e-5, 50 ns cap), and about 2.8 h at slow, from the first
+       225 µs (17,874 iterations in 209 s); no conversion has finished
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V
