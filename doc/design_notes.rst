@@ -268,7 +268,10 @@ rejected points) and 232 s. The same 60 µs with the controller's outputs held
 by sources took 24,661 iterations, so the controller's events add nothing that
 shows at this scale. At slow, 0.4 V, 0 C the first 225 µs (about three ring
 periods) took 17,874 iterations and 209 s, so a conversion there costs about
-2.8 CPU-hours, and at tt about 3.3. In the first cut the controller in d_cosim had tripled the
+2.8 CPU-hours, and at tt about 3.3. With gear order 2 or the trapezoidal
+method at the same tolerance the whole circuit at tt took about a third of the
+iterations (8,335 and 8,465 in about 50 µs, where the bridges' heap overrun
+does not arise), but both stopped on NaN at about 50 µs. In the first cut the controller in d_cosim had tripled the
 work of its first 8 µs, and ngspice had cut ``trtol`` to 1 there for every
 XSPICE device, which ``xtrtol`` now undoes.
 
