@@ -375,8 +375,9 @@ Run table
 CPU times were measured on this project's machine with one thread per
 ngspice process, while other runs shared the machine. The whole sign-off run
 (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 35.5 minutes
-and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs, and 39 minutes
-in a second run that shared the machine with two other runs.
+and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs, 39 minutes in
+a second run that shared the machine with two other runs, and 31.8 minutes
+(248 CPU-minutes) on the final revision.
 
 .. list-table::
    :header-rows: 1
