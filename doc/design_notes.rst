@@ -275,6 +275,49 @@ does not arise), but both stopped on NaN at about 50 µs. In the first cut the c
 work of its first 8 µs, and ngspice had cut ``trtol`` to 1 there for every
 XSPICE device, which ``xtrtol`` now undoes.
 
+Newton runs away at latch edges and retries from where it failed
+----------------------------------------------------------------
+
+To see why the second-order methods stop, we wrapped the kit's PSP library
+in a small OSDI shim, a scratch tool outside the project, that logged every
+evaluation's terminal voltages and the whole solution vector at chosen time
+points. Three things came out of it.
+
+ngspice's OSDI load reads each Newton iteration's voltages from the previous
+iterate. After a step is rejected for truncation error, or after Newton gives
+up, the retry at the shorter step therefore starts from the rejected solution
+or from the last failed iterate, where the built-in devices of ngspice start
+from a prediction out of their own history. At a latch edge the rejected
+solution is the latch already flipped, and Newton has to pull it back.
+
+The kit's PSP code has no voltage limiting, so such a loop can run away. At
+one reference Schmitt flip at tt, with gear order 2 and reltol 1e-3, a 134 ns
+step crossed the latch. The latch's inner nodes went to −1.3 V and +1.0 V
+within a few iterations, the rail reached −1.4·10⁷ V after about a hundred,
+and PSP returned NaN there. The iteration limit cannot be cut short, because
+ngspice 45 takes at least 100 iterations at a time point whatever ``itl4``
+says (``itl4=500`` gave 1001 and ``itl4=5`` still 101).
+
+The rings are not needed to show it. Two kit flip-flops clocked through a kit
+buffer from a 200 ns edge stopped with "timestep too small" in 8 of 17
+settings of method, reltol, chgtol, trtol and step cap over ten clock
+periods, and the settings that passed took 40 to 100 iterations at the point
+where a flop changes state. In the whole circuit at gear order 2, reltol
+1e-4, chgtol 1e-16, vntol 1e-4 and a 100 ns cap, the first 100 µs ran
+through with 2 to 5 iterations at every point (26,512 iterations), but 3,877
+of the 5,964 accepted steps were under 1 ns. The same settings with a 200 ns
+cap, with reltol 3e-4, with chgtol 1e-15, or with the trapezoidal method
+stopped between 21 and 45 µs.
+
+The points follow the truncation-error control more than the circuit. With
+backward Euler an edge of swing ΔV needs about sqrt(ΔV / 2ε) points whatever
+its speed, about 130 at reltol 3e-5 on a 0.5 V edge, and with order 2 about
+(ΔV / ε)^(1/3), about 30. A ring period holds about 16 separate edges in the
+two rings and the counter, so the setting that does not stop costs about
+2,000 points and 7,000 iterations a period, as measured. A conversion within
+10 CPU-minutes would need about ten points an edge, which only a second-order
+method at loose tolerance gives, and that is the setting that runs away.
+
 The supply sweep of the ratio bench computed nothing
 ----------------------------------------------------
 

@@ -362,11 +362,18 @@ were found in our own runs.
      - high
      - A Newton step can turn every node into NaN when a fast edge lands in a
        long step, and ngspice never recovers. At reltol 1e-4 it voided most
-       ``ratio`` runs, and it stops any whole conversion.
-     - None found. Backward Euler, reltol 3e-5 and a step cap of 1/400 of the
-       period make it rare: the three ``ratio`` runs at those settings without
-       mismatch and the 24 of the sign-off run had none. ``stop`` and ``resume`` are not used, because they
-       bring it on.
+       ``ratio`` runs, and it stops any whole conversion. Traced with an OSDI
+       shim: ngspice's OSDI load retries a rejected or failed step from the
+       rejected solution or the last iterate, the kit's PSP code has no
+       voltage limiting, and ngspice 45 allows at least 100 iterations a time
+       point, so at a latch edge the loop runs away to about 10⁷ V and NaN.
+       Two kit flip-flops and a buffer alone stopped in 8 of 17 settings.
+     - None within ngspice 45 and the kit's models. Backward Euler, reltol
+       3e-5 and a step cap of 1/400 of the period keep every step short
+       enough: the three ``ratio`` runs at those settings without mismatch
+       and the 24 of the sign-off run had none. ``stop`` and ``resume`` are
+       not used, because they bring it on. Every second-order setting tried
+       on the whole circuit stopped within 100 µs but one.
      - ``ratio`` runs in CI; design notes
 
 Run table
