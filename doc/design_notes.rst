@@ -406,6 +406,32 @@ moves the period by about 2 % at 0.4 V and 0.85 % at 0.6 V, where V_L is
 0.8 sigma), and the window's width hardly moved (218.5 against 219.1 mV), so a
 budget on the window's width misses it. The lower threshold has to rise to
 several kT/q at fast and 0.4 V (a longer XMNL or a stronger XMPL), or the
-inverter's devices grow. Neither is done yet. Slow sample 5 is not explained:
+inverter's devices grow. Slow sample 5 was not explained at that point:
 making either skewed inverter or stage A nominal left 2.03 to 2.46 %.
+
+We raised the lower threshold first. XMNL went to 0.6u/4u and XMPL to
+0.6u/10u, so that the low-threshold inverter is only 2.5 times stronger on
+its NMOS side, and XMPH went to 16u/0.5u and XMNH to 0.3u/30u to keep the
+window above a third of 0.4 V. On a 100 µs triangle into the stage with its
+next stage as load, the thresholds at 0.4 V became 79 to 229 mV at slow, 98
+to 231 mV at tt and 92 to 277 mV at fast (they were 32 to 199, 48 to 194 and
+21 to 223 mV). The sign-off run's ratio with mismatch then stayed within
+1.72 % at fast and 1.06 % at tt, but slow sample 5 still changed by 2.16 %.
+
+The kit's AND-OR latch caused that one. In hand runs of slow sample 5 with
+its own draws, setting the devices of the latch and of the kit buffers to
+nominal (``mm_ok=0``) in both rings brought the change to 0.32 %, and stage
+C's devices to 0.51 %, while a
+faster or a larger stage C made it worse (2.66 and 3.44 %). At ss, 0.4 V and
+0 C a skewed inverter's output leaves the rail slowly, because at its own
+threshold both of its devices are deep in weak inversion, so the latch
+decides when that slow edge crosses the latch's input threshold. The
+AND-OR cell's devices are 0.64 by 0.13 µm, about 13 mV of sigma, and that
+offset on a slow edge moved the ratio of sample 5 by about 4 % at 0.4 V and
+less at 0.6 V. The latch is now drawn in the Schmitt schematic from 1 by
+1 µm NMOS and 2 by 1 µm PMOS devices. With it, slow sample 5 changed by
+0.43 % and slow sample 3 by 0.57 % (1.51 % before). The sign-off run of
+this revision then gave 0.25 to 1.11 % at tt, 0.06 to 0.79 % at slow and
+0.31 to 1.47 % at fast over its 24 samples, and 0.41, 0.52 and 0.41 %
+without mismatch.
 

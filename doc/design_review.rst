@@ -174,8 +174,13 @@ cases by hand.
        two hundred ring edges (R20), and a conversion has about 600.
      - None yet. Backward Euler at reltol 3e-5 with a step cap keeps the
        period within 0.5 % of a tight run and makes the NaN stops rare, not
-       absent. The whole-circuit benches are kept out of the sign-off run and
-       their rows stay pending until a conversion costs minutes and finishes.
+       absent, but an edge then takes about 130 points whatever its speed,
+       and a period holds about 16 separate edges in the two rings and the
+       counter. Ten CPU-minutes would need about ten points an edge, which
+       only a second-order method at loose tolerance gives, and those
+       settings run away at latch edges (R20). The whole-circuit benches are
+       kept out of the sign-off run and their rows stay pending until a
+       conversion costs minutes and finishes.
      - run table below; ``benches/long.toml``
 
 Second review of the plan
@@ -305,14 +310,12 @@ were found in our own runs.
        times that resistance, so in the stand-in ring (period about 165 µs)
        the reference ran 0.71 % short at 0.4 V and 0.29 % short at 0.6 V, a
        supply change of 0.42 % from the switches alone.
-     - Open. ``ratio`` at slow without mismatch gave a change of 0.39 %
-       (0.080 % at tt, 0.13 % at fast), close to this estimate. With
-       mismatch one slow sample of eight reached 2.09 % and three fast samples
-       2.24 to 3.33 %, with the ratio highest at 0.4 V. At fast that is the
-       Schmitt stage's lower threshold (R21), not the switches: making the
-       whole array nominal in fast sample 7 changed nothing. Wider switches
-       leak more at fast, so any change trades the two corners.
-       ``supply_ratio`` stays in ``signoff/pending``.
+     - Accepted. ``ratio`` at slow without mismatch gave a change of 0.39 %
+       (0.080 % at tt, 0.13 % at fast), close to this estimate, and 0.52 %
+       after the Schmitt changes of R21. The samples over 2 % came from the
+       Schmitt stage (R21), not the switches: making the whole array nominal
+       in fast sample 7 changed nothing. Wider switches leak more at fast, so
+       any change trades the two corners.
      - ``supply_ratio`` at slow with 8 samples
    * - R17
      - low
@@ -352,12 +355,16 @@ were found in our own runs.
        nearly exponential. A 1 mV offset of that threshold moves the period by
        about 2 % at 0.4 V and 0.85 % at 0.6 V, so ordinary mismatch of the
        low-threshold inverter (0.8 sigma in fast sample 7) changed the ratio
-       by 3.33 % over the supply.
-     - Open. Raise the lower threshold at fast, 0.4 V to several kT/q, or
-       grow the low-threshold inverter's devices, and run the mismatch
-       sign-off again. Slow sample 5 (2.09 %) has another cause, not found.
-     - ``supply_ratio`` at fast and slow with 8 samples; hand runs of fast
-       sample 7 with chosen devices made nominal
+       by 3.33 % over the supply. Slow sample 5 (2.09 %) came from the kit's
+       AND-OR latch: at ss, 0.4 V, 0 C the skewed inverters' outputs leave
+       the rail slowly, and the latch's minimum devices (about 13 mV of
+       sigma) move its decision by a few percent of the period.
+     - Fixed on the schematic. The lower threshold now sits at 79 to 98 mV
+       at 0.4 V over the corners, with the window still above a third of
+       0.4 V, and the latch is drawn from 1 by 1 µm NMOS and 2 by 1 µm PMOS
+       devices. The 24 mismatch samples then changed by 0.06 to 1.47 %.
+     - ``supply_ratio`` at every corner with 8 samples; hand runs of fast
+       sample 7 and slow samples 3 and 5 with chosen devices made nominal
    * - R20
      - high
      - A Newton step can turn every node into NaN when a fast edge lands in a
@@ -384,7 +391,9 @@ ngspice process, while other runs shared the machine. The whole sign-off run
 (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 35.5 minutes
 and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs, 39 minutes in
 a second run that shared the machine with two other runs, and 31.8 minutes
-(248 CPU-minutes) on the final revision.
+(248 CPU-minutes) on the revision before the Schmitt changes of R21. On this
+revision ``signoff run --only spec`` took 57.6 minutes while two hand-run
+conversions and three nominal ``ratio`` runs shared the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +421,11 @@ a second run that shared the machine with two other runs, and 31.8 minutes
      - 1
      - about 3.3 h at tt, from the first 60 µs (21,803 iterations in 232 s
        at reltol 3e-5, 50 ns cap), and about 2.8 h at slow, from the first
-       225 µs (17,874 iterations in 209 s); no conversion has finished
+       225 µs (17,874 iterations in 209 s). A hand run at gear order 2,
+       reltol 1e-4, chgtol 1e-16, vntol 1e-4 and a 100 ns cap, on the
+       revision with the kit latch, passed 2.24 ms of a conversion (about
+       600,000 iterations) in 2.0 CPU-hours on a shared machine without a
+       stop; no conversion has finished yet
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V

@@ -30,18 +30,19 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 ## Status
 
 The blocks exist on transistors, and the ratio and power-on reset benches run
-in the sign-off run. The whole circuit does not yet complete a conversion: one
-transistor-level conversion costs about three CPU-hours in ngspice, and at the
-looser tolerance that the first runs used ngspice stopped on NaN about once in
-every hundred or two hundred ring edges, where a conversion has about 600
-(`doc/design_review.rst`, R14 and R20). Every row that is not met is listed in
-`signoff/pending` with its reason.
+in the sign-off run, where the main figure, the ratio's change over the
+supply, is met at every corner with mismatch on the schematic. The whole
+circuit does not yet complete a conversion in CI: one transistor-level
+conversion costs hours of CPU in ngspice, because the only integration setting
+that has not stopped on NaN takes about 130 time points for every edge
+(`doc/design_review.rst`, R14 and R20; `doc/design_notes.rst`). Every row that
+is not met is listed in `signoff/pending` with its reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | the sign-off run (`.ci/run` on a clean clone), schematic |
-| supply_ratio | at most 2 % | pending | with mismatch (8 samples a corner) 0.08 to 0.84 % at tt, 0.20 to 2.09 % at slow and 0.15 to 3.33 % at fast; without mismatch 0.080 %, 0.39 % and 0.13 % | the sign-off run (`.ci/run` on a clean clone), schematic; `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic |
-| conversion_typical | at most 5 % | pending | none; no conversion has finished | `make conversion`, not completed |
+| por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | `signoff run signoff/capread.toml --only spec` on this revision, the same as in every sign-off run before it, schematic |
+| supply_ratio | at most 2 % | met | with mismatch (8 samples a corner) 0.25 to 1.11 % at tt, 0.06 to 0.79 % at slow and 0.31 to 1.47 % at fast; without mismatch 0.41 %, 0.52 % and 0.41 % | `signoff run signoff/capread.toml --only spec` on this revision, schematic; `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic |
+| conversion_typical | at most 5 % | pending | none; no conversion has finished | hand runs of `benches/conversion.sp` at gear order 2, still running when this revision was made |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
@@ -53,8 +54,8 @@ every hundred or two hundred ring edges, where a conversion has about 600
 
 Every figure above comes from the schematic (xschem netlists with estimated
 wire loads); nothing is drawn or extracted yet. The rings run at about 48 kHz
-at 3.5 pF, tt, 0.5 V (a period of 20.9 µs) and at about 14 kHz at slow, 0.4 V
-(72.7 µs), in the `ratio` runs above.
+at 3.5 pF, tt, 0.5 V (a period of 20.7 µs) and at about 15 kHz at slow, 0.4 V
+(67.4 µs), in the `ratio` runs above.
 
 ## Sign-off
 
