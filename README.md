@@ -71,8 +71,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
     make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
     make test          # the measurement scripts' own tests
 
-`make conversion` would run for about three CPU-hours and so far has always
-been stopped by ngspice first (see R14 and R20). `make ratio` and `make por`
+`make conversion` runs for two to three CPU-hours. Earlier settings were
+always stopped by ngspice first (see R14 and R20); the bench's present
+setting ran through the first 2.2 ms of a conversion in a hand run, and no
+conversion has finished yet. `make ratio` and `make por`
 run the block benches of the sign-off run at the typical corner in a few
 minutes. The controller is built by Yosys into XSPICE gates for the benches,
 and `make test` also checks that converter.
