@@ -433,5 +433,7 @@ less at 0.6 V. The latch is now drawn in the Schmitt schematic from 1 by
 0.43 % and slow sample 3 by 0.57 % (1.51 % before). The sign-off run of
 this revision then gave 0.25 to 1.11 % at tt, 0.06 to 0.79 % at slow and
 0.31 to 1.47 % at fast over its 24 samples, and 0.41, 0.52 and 0.41 %
-without mismatch.
+without mismatch. With this latch the whole circuit's operating point no
+longer converges by gmin or source stepping, and ngspice falls back to its
+transient operating point; the hand-run conversion went on from there.
 
