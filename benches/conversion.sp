@@ -35,9 +35,8 @@ xprobe load_probe
 rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
-* Second-order integration at these tolerances has run through the first 2.2 ms of a
-* conversion without a stop, at about half the iterations of backward Euler at reltol 3e-5
-* with a 50 ns cap. The step is capped at 100 ns so that no step crosses a whole ring edge.
+* Second-order integration at these tolerances finished a whole conversion without a stop,
+* at about half the iterations of backward Euler at reltol 3e-5 with a 50 ns cap. The step is capped at 100 ns so that no step crosses a whole ring edge.
 .option method=gear maxord=2 reltol=1e-4 chgtol=1e-16 vntol=1e-4
 .csparam vdd_corner={vdd}
 
@@ -61,7 +60,11 @@ wrdata conversion.dat vdd supply done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n
 meas tran probe_empty_a avg i(v.xprobe.vempty) from=2u to=8u
 meas tran probe_full_a avg i(v.xprobe.vfull) from=2u to=8u
 meas tran probe_dummy_a avg i(v.xprobe.vdummy) from=2u to=8u
-meas tran probe_slope_v_per_s deriv v(xprobe.empty) at=5u
+* ngspice's meas has no deriv, so the ramp's slope comes from two samples
+meas tran probe_early_v find v(xprobe.empty) at=2u
+meas tran probe_late_v find v(xprobe.empty) at=8u
+let probe_slope_v_per_s = (probe_late_v - probe_early_v) / 6e-6
+print probe_slope_v_per_s
 let sensor_pf = @csensor[capacitance] * 1e12
 print sensor_pf
 rusage all

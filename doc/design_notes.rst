@@ -275,6 +275,24 @@ does not arise), but both stopped on NaN at about 50 µs. In the first cut the c
 work of its first 8 µs, and ngspice had cut ``trtol`` to 1 there for every
 XSPICE device, which ``xtrtol`` now undoes.
 
+The first whole conversion
+--------------------------
+
+One conversion at tt, Cs 3.5 pF, from the solar-cell model, finished in a hand
+run of the conversion deck at gear order 2, reltol 1e-4, chgtol 1e-16, vntol
+1e-4 and a 100 ns cap. Its schematic already had the raised Schmitt
+thresholds of the last section but still the kit's AND-OR latch. ``valid`` rose at 2.741 ms with
+N = 10, n = 2 and s = 1, that is 10.625 units above Cd. The load probes gave
+Cd = 1.570 pF and Cu = 194.3 fF, so the reading was 3.634 pF, 3.82 % above
+Cs. The ``ratio`` run at tt agrees: its period ratio of 1.035 at code 10 puts
+Cs at 18.71 units, against 18.70 from the conversion, so the offset is the
+rings' and not the logic's. The run took 738,509 iterations (163,468 accepted
+and 74,307 rejected points) and 10,966 s of analysis, about 15 ms an
+iteration on a machine shared with up to 14 other runs, where 8.5 ms is
+usual. The probes' slope measurement used ``meas ... deriv``, which this
+ngspice does not support; the slope is now taken from two samples of the
+ramp, and the reading above used the ramp's known 0.05 V/µs.
+
 Newton runs away at latch edges and retries from where it failed
 ----------------------------------------------------------------
 

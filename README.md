@@ -32,9 +32,9 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 The blocks exist on transistors, and the ratio and power-on reset benches run
 in the sign-off run, where the main figure, the ratio's change over the
 supply, is met at every corner with mismatch on the schematic. The whole
-circuit does not yet complete a conversion in CI: one transistor-level
-conversion costs hours of CPU in ngspice, because the only integration setting
-that has not stopped on NaN takes about 130 time points for every edge
+circuit has completed one conversion at tt, in a hand run outside CI, but a
+transistor-level conversion costs hours of CPU in ngspice, because every edge
+takes many time points at the integration settings that do not stop on NaN
 (`doc/design_review.rst`, R14 and R20; `doc/design_notes.rst`). Every row that
 is not met is listed in `signoff/pending` with its reason.
 
@@ -42,7 +42,7 @@ is not met is listed in `signoff/pending` with its reason.
 |---|---|---|---|---|
 | por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | `signoff run signoff/capread.toml --only spec` on this revision, the same as in every sign-off run before it, schematic |
 | supply_ratio | at most 2 % | met | with mismatch (8 samples a corner) 0.25 to 1.11 % at tt, 0.06 to 0.79 % at slow and 0.31 to 1.47 % at fast; without mismatch 0.41 %, 0.52 % and 0.41 % | `signoff run signoff/capread.toml --only spec` on this revision, schematic; `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic |
-| conversion_typical | at most 5 % | pending | none; no conversion has finished | hand runs of `benches/conversion.sp` at gear order 2, still running when this revision was made |
+| conversion_typical | at most 5 % | pending (not in CI) | 3.82 % (reading 3.634 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | one hand run of `benches/conversion.sp` at tt, schematic with the raised Schmitt thresholds and the kit latch, 738,509 iterations, about 1.7 CPU-hours |
 | conversion_corners | at most 10 % | pending | none | not run |
 | power | at most 300 nW | pending | none | not run |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
@@ -71,10 +71,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
     make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
     make test          # the measurement scripts' own tests
 
-`make conversion` runs for two to three CPU-hours. Earlier settings were
+`make conversion` runs for about two CPU-hours. Earlier settings were
 always stopped by ngspice first (see R14 and R20); the bench's present
-setting ran through the first 2.2 ms of a conversion in a hand run, and no
-conversion has finished yet. `make ratio` and `make por`
+setting finished one conversion in a hand run. `make ratio` and `make por`
 run the block benches of the sign-off run at the typical corner in a few
 minutes. The controller is built by Yosys into XSPICE gates for the benches,
 and `make test` also checks that converter.
