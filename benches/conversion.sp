@@ -36,7 +36,8 @@ rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
 * Second-order integration at these tolerances finished a whole conversion without a stop,
-* at about half the iterations of backward Euler at reltol 3e-5 with a 50 ns cap. The step is capped at 100 ns so that no step crosses a whole ring edge.
+* with about three quarters of the iterations that backward Euler at reltol 3e-5 and a
+* 50 ns cap takes. The step is capped at 100 ns so that no step crosses a whole ring edge.
 .option method=gear maxord=2 reltol=1e-4 chgtol=1e-16 vntol=1e-4
 .csparam vdd_corner={vdd}
 
