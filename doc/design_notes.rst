@@ -244,8 +244,8 @@ backward Euler. The whole-circuit benches need either ``maxord=2``, which lets
 the Schmitt latch set and clear inside a step, or an ngspice with the state
 vectors sized after the bridges.
 
-A whole conversion takes hours and does not finish
---------------------------------------------------
+A whole conversion takes hours
+------------------------------
 
 Every Newton iteration evaluates every PSP device, at about 10 µs each
 (``perf`` shows the time in the model's own evaluation and in ``pow``), and
