@@ -395,7 +395,10 @@ and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs, 39 minutes in
 a second run that shared the machine with two other runs, and 31.8 minutes
 (248 CPU-minutes) on the revision before the Schmitt changes of R21. On this
 revision ``signoff run --only spec`` took 57.6 minutes while two hand-run
-conversions and three nominal ``ratio`` runs shared the 8 cores.
+conversions and three nominal ``ratio`` runs shared the 8 cores, and
+``.ci/run`` on a clean clone with an empty HOME took 50.3 minutes and 329
+CPU-minutes while one or two hand-run conversions shared them; it passed its
+61 tests and ended SIGNOFF OPEN with the same 24 ratio figures.
 
 .. list-table::
    :header-rows: 1
