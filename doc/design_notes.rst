@@ -316,8 +316,8 @@ and PSP returned NaN there. The iteration limit cannot be cut short, because
 ngspice 45 takes at least 100 iterations at a time point whatever ``itl4``
 says (``itl4=500`` gave 1001 and ``itl4=5`` still 101).
 
-The rings are not needed to show it. Two kit flip-flops clocked through a kit
-buffer from a 200 ns edge stopped with "timestep too small" in 8 of 17
+The rings are not needed to show it. In hand runs, two kit flip-flops clocked
+through a kit buffer from a 200 ns edge stopped with "timestep too small" in 8 of 17
 settings of method, reltol, chgtol, trtol and step cap over ten clock
 periods, and the settings that passed took 40 to 100 iterations at the point
 where a flop changes state. In the whole circuit at gear order 2, reltol
@@ -430,10 +430,11 @@ making either skewed inverter or stage A nominal left 2.03 to 2.46 %.
 We raised the lower threshold first. XMNL went to 0.6u/4u and XMPL to
 0.6u/10u, so that the low-threshold inverter is only 2.5 times stronger on
 its NMOS side, and XMPH went to 16u/0.5u and XMNH to 0.3u/30u to keep the
-window above a third of 0.4 V. On a 100 µs triangle into the stage with its
-next stage as load, the thresholds at 0.4 V became 79 to 229 mV at slow, 98
+window above a third of 0.4 V. In hand runs of the stage alone on a 100 µs
+triangle, with its next stage as load, the thresholds at 0.4 V became 79 to 229 mV at slow, 98
 to 231 mV at tt and 92 to 277 mV at fast (they were 32 to 199, 48 to 194 and
-21 to 223 mV). The sign-off run's ratio with mismatch then stayed within
+21 to 223 mV). A ``signoff run --only spec`` of that schematic then kept the
+ratio with mismatch within
 1.72 % at fast and 1.06 % at tt, but slow sample 5 still changed by 2.16 %.
 
 The kit's AND-OR latch caused that one. In hand runs of slow sample 5 with

@@ -425,8 +425,9 @@ CPU-minutes while one or two hand-run conversions shared them; it passed its
      - 3 × 3, plus 3 at 0.35 V
      - 1
      - about 3.3 h at tt, from the first 60 µs (21,803 iterations in 232 s
-       at reltol 3e-5, 50 ns cap), and about 2.8 h at slow, from the first
-       225 µs (17,874 iterations in 209 s). A hand run at gear order 2,
+       at reltol 3e-5, 50 ns cap), and about 2.8 h at slow, an estimate from
+       the first 225 µs (17,874 iterations in 209 s); no whole conversion at
+       slow has run. A hand run at gear order 2,
        reltol 1e-4, chgtol 1e-16, vntol 1e-4 and a 100 ns cap, on the
        revision with the kit latch, finished a whole conversion at 2.741 ms
        with 738,509 iterations (163,468 accepted and 74,307 rejected points)
