@@ -35,9 +35,12 @@ xprobe load_probe
 rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
-* Second-order integration at these tolerances finished a whole conversion without a stop,
-* with about three quarters of the iterations that backward Euler at reltol 3e-5 and a
-* 50 ns cap takes. The step is capped at 100 ns so that no step crosses a whole ring edge.
+* Gear order 2 at reltol 1e-4, as in the ratio bench, finished whole conversions at tt and
+* fast. The step is capped at 50 ns. Before the Schmitt latch had its capacitors, the run at
+* slow stopped at 145 us with a 100 ns cap, where a long step met a latch's flip and Newton
+* ran away, and at 1.50 ms with 50 ns. At tt the 50 ns cap costs about 6 % more iterations
+* (doc/design_notes.rst). The cap is 1/400 of the ring period at tt and 1/1300 at slow, so
+* slow takes more capped points.
 .option method=gear maxord=2 reltol=1e-4 chgtol=1e-16 vntol=1e-4
 .csparam vdd_corner={vdd}
 
@@ -51,7 +54,7 @@ save v(core) i(vmeter) done valid valid_late n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 
 * brought on the NaN stops of the design notes.
 let level = 0.3 * vdd_corner
 stop when v(valid_late) > $&level
-tran 50n 200m 0 100n
+tran 50n 200m 0 50n
 
 let vdd = v(core)
 let supply = i(vmeter)

@@ -42,13 +42,20 @@ xbuf0 b0 c0 rail 0 sg13g2_buf_1
 xflop_s q_s qn_s clk_s qn_s run rail 0 sg13g2_dfrbp_1
 xflop_r q_r qn_r clk_r qn_r run rail 0 sg13g2_dfrbp_1
 
+* second-order integration; the step control is described below
+.option method=gear maxord=2 reltol=1e-4 chgtol=1e-16 vntol=1e-4
+
 .control
 save v(load_s) v(load_r) v(clk_s) v(clk_r)
 let corner = vdd_corner
 
-* The step is capped at 1/400 of the ring period. A longer step lets a Schmitt flip and the
-* ring's reversal land in one Newton solve, which can diverge; the kit's PSP devices then
-* return NaN and ngspice never recovers (see the design notes). ngspice's stop and resume
+* Gear order 2 at reltol 1e-4 puts the periods within 0.1 % and their ratio within 0.07 % of a
+* tight run (reltol 1e-5, 5 or 10 ns cap) at every corner, at a third of the cost of backward
+* Euler at reltol 3e-5 (see the design notes).
+* The step is capped at 1/400 of the ring period and at 100 ns. A longer step lets a Schmitt
+* flip and the ring's reversal land in one Newton solve, which can diverge; the kit's PSP
+* devices then return NaN and ngspice never recovers (see the design notes). At slow the
+* 7.6 pF case stopped so in two of eight samples with the cap at 300 ns. ngspice's stop and resume
 * restart the step control and led to the same failure, so every case is one plain run.
 * Each case runs until both clocks have risen three times and takes the period from the
 * second rise to the third, because the first period from the 0 V start runs about 2 %
@@ -121,6 +128,9 @@ while index < 7
     * the period doubles for every 0.1 V below the corner's supply and halves above it
     let estimate = base * loads[index] / 1.4 * exp(6.93 * (corner - level))
     let tmax = estimate / steps
+    if tmax > 100n
+      let tmax = 100n
+    end
   end
   let tlimit = 3.3 * estimate
   let rises = 0

@@ -456,3 +456,235 @@ without mismatch. With this latch the whole circuit's operating point no
 longer converges by gmin or source stepping, and ngspice falls back to its
 transient operating point; the hand-run conversion went on from there.
 
+
+Second-order integration for the ring benches
+---------------------------------------------
+
+With the Schmitt latch drawn from its own devices (R21), gear order 2 at
+reltol 1e-4 no longer stops in the ``ratio`` deck, and it is closer to a
+tight run than backward Euler at reltol 3e-5 was. Hand runs of the ``ratio``
+deck without mismatch, each with its step cap at 1/400 of the period,
+against a tight run at gear order 2, reltol 1e-5, vntol 1e-6 and a 5 ns cap
+(10 ns at slow); periods at 3.5 pF and code 10, the ratio at the corner's own
+supply, the change over 0.4 to 0.6 V and the CPU time of the run on a
+machine shared with six to eight other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - Sensor period
+     - Reference period
+     - Ratio
+     - Change over the supply
+     - CPU time
+   * - tt, tight
+     - 20.7932 µs
+     - 20.1003 µs
+     - 1.034471
+     - 0.382 %
+     - 1001 s
+   * - tt, backward Euler, reltol 3e-5
+     - −0.24 %
+     - −0.29 %
+     - +0.052 %
+     - 0.411 %
+     - 706 s
+   * - tt, gear 2, reltol 1e-4
+     - −0.07 %
+     - −0.06 %
+     - −0.005 %
+     - 0.401 %
+     - 262 s
+   * - tt, gear 2, reltol 3e-4
+     - −0.16 %
+     - −0.15 %
+     - −0.003 %
+     - 0.393 %
+     - 216 s
+   * - slow, tight
+     - 67.6393 µs
+     - 69.9883 µs
+     - 0.966438
+     - 0.435 %
+     - 1153 s
+   * - slow, backward Euler, reltol 3e-5
+     - −0.37 %
+     - −0.39 %
+     - +0.022 %
+     - 0.523 %
+     - 631 s
+   * - slow, gear 2, reltol 1e-4
+     - −0.06 %
+     - −0.09 %
+     - +0.035 %
+     - 0.370 %
+     - 290 s
+   * - fast, tight
+     - 17.7175 µs
+     - 15.4911 µs
+     - 1.143723
+     - 0.440 %
+     - 1294 s
+   * - fast, backward Euler, reltol 3e-5
+     - −0.07 %
+     - −0.03 %
+     - −0.040 %
+     - 0.412 %
+     - 983 s
+   * - fast, gear 2, reltol 1e-4
+     - −0.02 %
+     - −0.02 %
+     - +0.004 %
+     - 0.441 %
+     - 324 s
+
+At gear order 2 and reltol 1e-4 the ratio at each of the three supplies
+stays within 0.071 % of the tight run's at slow, 0.014 % at tt and 0.006 %
+at fast, where backward Euler was 0.110 % off at slow and 0.6 V and 0.068 %
+at fast and 0.4 V. A cap of 1/200 of
+the period gave the same periods within 0.01 % in the same time at tt.
+
+A sign-off run with this setting for every bench then lost three of its 36
+runs to "timestep too small": two slow ``ratio`` samples in the 7.6 pF case,
+whose cap of 1/400 of a 120 µs period is 300 ns (ngspice named the node
+``run``), and one fast ``por`` sample on its 100 µs ramp (named ``rail``).
+The same two slow decks with the cap held to at most 100 ns ran through
+(320 s each). The ``ratio`` deck now sets gear order 2 itself with that cap,
+which binds only at slow and at 0.4 V, and the ``por`` bench stays at
+backward Euler, reltol 3e-5 (``benches/cells.toml``). With that cap the slow
+run without mismatch changed by 0.403 % over the supply, its ratios within
+0.05 % of the tight run's, in 227 s; tt and fast gave 0.400 and 0.436 % in
+206 and 253 s (``signoff sim``, with five other runs on the machine). The
+sign-off run of this revision kept all 36 runs: 0.22 to 1.09 % at tt, 0.07 to
+0.76 % at slow and 0.32 to 1.48 % at fast.
+
+Where a conversion's points go
+------------------------------
+
+Before cutting the cost of a conversion further we counted where its time
+points go. A hand run of the conversion deck at tt over its first 120 µs
+(gear order 2, reltol 1e-4, a 100 ns cap) saved every node and took 24,266
+iterations for 5,586 accepted and 2,387 rejected points; 3,212 accepted steps
+were under 1 ns and 982 at the cap. Each accepted step was put down to the
+node that moved most in it:
+
+- the edge counter and sequencer: 2,835 (the flip-flops' inner nodes 2,412,
+  1,910 of them under 1 ns), mostly the two flip-flops on each ring clock
+  (the first counter bit and the stop or start flip-flop), whose clock
+  inverters switch at every ring edge;
+- the sensor ring with its load and clock: 1,427; the reference ring and its
+  clock: 927;
+- the controller's buffers 132, the load probes 85, the array 61, the rest
+  fewer than 100.
+
+About 12 points go to each node transition, which is close to what
+second-order truncation control needs for a 0.5 V swing at reltol 1e-4, and a
+ring period holds about 40 transitions in the two rings and the counter. The
+cost is therefore in the number of transitions, not in a slow setting. Leaving
+the noise and operating-point outputs out of every PSP evaluation (a scratch
+shim that cleared those two request flags) changed nothing: the same 1,895
+iterations took 21.7 to 23.4 s over the first 20 µs. Over the first 200 µs at
+tt, reltol 3e-4 took 31,387 iterations and ``xtrtol`` at 20 took 32,006,
+against 42,100; reltol 1e-3 stopped at 39.5 µs and reltol 3e-4 with
+``xtrtol`` at 20 stopped too. A tenfold cut would need about one point a
+transition, which no setting of ngspice's truncation control gives.
+
+The conversion at slow stopped at a Schmitt flip
+------------------------------------------------
+
+At slow, with the 100 ns cap that finished the conversion at tt, the
+conversion deck stopped at 145.4 µs with "timestep too small", naming the
+photodiode. Saving every node showed the sensor's Schmitt latch flipping
+there: the latch's inner node fell over about 1 µs in 100 ns steps, the
+output started to rise, the step fell to 20 ns, grew to 40 ns, and the next
+step never converged. The OSDI shim found the first wild iterate earlier, at
+109.2 µs in the reference ring's latch, which recovered: its output at
+2.18 V and the AND-OR node at −1.21 V in one Newton iterate, a latch's
+overshoot that the PSP code does not limit. With a 50 ns cap, or with
+``xtrtol`` at 3, the first 600 µs at slow ran through (46,678 and 46,153
+iterations). At tt over the first 200 µs the 50 ns cap took 44,746
+iterations and ``xtrtol`` at 3 took 52,078, against 42,100 with the 100 ns
+cap, so the conversion deck now caps its step at 50 ns. That is not enough:
+the whole conversion at slow with the 50 ns cap stopped with the same
+message, naming the photodiode, at 1.50 ms, about a seventh of the way. The
+shim traced it to the reference ring's Schmitt latch again: in the first wild
+iterate its output stood at 4.86 V and the AND-OR node at −1.16 V, with stage
+C's output at −2.2 V. A conversion at tt with the 50 ns cap and reltol 3e-4
+stopped at 354 µs. Over the first 600 µs at slow with the 100 ns cap,
+``abstol`` at 1e-13 ran through (44,669 iterations) and ``abstol`` at 1e-14
+stopped at 370 µs. No conversion has finished at slow: each setting that
+passes one Schmitt flip meets a later one that it does not. A fix is more
+likely in the latch, where Newton overshoots, than in the solver's settings;
+none has been tried on the latch yet.
+
+A conversion at the tight setting, to check N, n and s of the cheaper one,
+was started at tt (gear order 2, reltol 1e-5, vntol 1e-5, a 5 ns cap). It
+reached 578 µs of the 2.74 ms in 87 CPU-minutes and about 430,000 iterations
+and was stopped there; a whole one would take about seven CPU-hours.
+
+Capacitors on the Schmitt latch
+-------------------------------
+
+Every traced stop was a Schmitt latch whose Newton iterate overshot to
+several volts when a long step met its flip. In the latch's linearised
+equations at such a step the charging term C/h of its AND-OR node and of its
+output is far below the devices' transconductance, so the loop's gain in one
+Newton update is well above one. Hand runs of the conversion deck at slow
+with the 100 ns cap, which had stopped at 145 µs, with kit ``cparasitic``
+loads added inside the latch, over the first 600 µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the latch
+     - Result
+     - Iterations
+   * - nothing, 50 ns cap instead
+     - ran through (stopped later, at 1.50 ms)
+     - 46,678
+   * - 20 fF on the AND-OR node and the output
+     - ran through
+     - 34,347
+   * - 100 fF on the same two nodes
+     - ran through
+     - 33,121
+   * - 100 fF on those and on both stack nodes
+     - ran through
+     - 42,237
+
+The latch now has two cap_cmim capacitors of about 20 fF (3.65 by 3.65 µm),
+one on the AND-OR node and one on the output. They slow the flip, which
+both rings share, so the period ratio hardly moves. Over the first 200 µs at
+tt the conversion deck then took 42,423 iterations against 42,100 without
+them.
+
+Conversions at tt and fast on the drawn latch
+---------------------------------------------
+
+Two hand runs of the conversion deck (``signoff sim benches/long.toml
+conversion``, no mismatch, schematic with the drawn latch but before its
+capacitors, gear order 2, reltol 1e-4, a 100 ns cap) finished while four to
+twelve other runs shared the machine:
+
+- tt, 0.5 V, 27 C: N = 10, n = 2, s = 1, as in the first conversion.
+  The probes gave Cd = 1.4011 pF and Cu = 199.72 fF, so the reading was
+  3.5232 pF, 0.66 % above Cs. Average power from the first ``done`` to
+  ``valid`` was 64.0 nW, the conversion 3,101 µs, and the bench printed
+  180.9 CPU-minutes of analysis.
+- fast (ff, 0.6 V, 70 C): N = 12, n = 2, s = 0, 12.375 units above Cd,
+  389.7 nW, 2,713 µs, 166.7 CPU-minutes. The probes gave Cd = 3.2174 pF and
+  Cu = 116.89 fF, so the bench printed a reading of 4.664 pF and an error
+  of 33 %. Those probe figures are wrong, not the rings: at fast the
+  probes' currents hold leakage as well as C dV/dt (the empty array drew
+  2.7 times its current at tt), and the bench divides the whole current by
+  the ramp's slope. With the nominal Cd of 7 units and Cu of 0.2 pF the
+  same codes read 3.875 pF, 10.7 % high, which the ``ratio`` runs at fast
+  already show (the sensor ring 14 % slower than the reference at code 10).
+
+The first conversion's probes had given Cd = 1.570 pF with the same Cu; that
+run's operating point came from gmin stepping and this one's from a
+transient operating point, which leaves the off groups' floating plates
+elsewhere at the start. This was not followed further. The probe needs a
+leakage term (two ramp slopes, or the current on a flat part subtracted)
+before any conversion figure at fast can stand.

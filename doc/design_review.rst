@@ -180,9 +180,14 @@ cases by hand.
        only a second-order method at loose tolerance gives, and those
        settings run away at latch edges (R20). One conversion at gear order
        2 finished in a hand run (reading 3.82 % above Cs, design notes), at
-       about 1.7 CPU-hours. The whole-circuit benches are kept out of the
-       sign-off run and their rows stay pending until a conversion costs
-       minutes.
+       about 1.7 CPU-hours. Counting where that setting's points go (design
+       notes) found about 12 points a node transition, close to what
+       second-order truncation control needs, and about 40 transitions a
+       ring period in the two rings and the counter, half of the points in
+       the counter's flip-flops; looser settings saved a quarter of the
+       iterations at most or stopped. The whole-circuit benches are kept out
+       of the sign-off run and their rows stay pending until a conversion
+       costs minutes.
      - run table below; ``benches/long.toml``
 
 Second review of the plan
@@ -377,13 +382,22 @@ were found in our own runs.
        voltage limiting, and ngspice 45 allows at least 100 iterations a time
        point, so at a latch edge the loop runs away to about 10⁷ V and NaN.
        Two kit flip-flops and a buffer alone stopped in 8 of 17 settings.
-     - None within ngspice 45 and the kit's models. Backward Euler, reltol
-       3e-5 and a step cap of 1/400 of the period keep every step short
-       enough: the three ``ratio`` runs at those settings without mismatch
-       and the 24 of the sign-off run had none. ``stop`` and ``resume`` are
-       not used, because they bring it on. Every second-order setting tried
-       on the whole circuit stopped within 100 µs but one.
-     - ``ratio`` runs in CI; design notes
+     - Eased in the circuit, and avoided by the step cap: about 20 fF of
+       cap_cmim on the Schmitt latch's AND-OR node and on its output keeps
+       Newton's update small across a flip (design notes); with 20 fF of
+       kit ``cparasitic`` in their place the first 600 µs of the slow
+       conversion ran through at the 100 ns cap
+       that had stopped at 145 µs, in 34,347 iterations against 46,678 at
+       the 50 ns cap without them. No whole conversion at slow has finished
+       yet. With the Schmitt latch of R21 the ``ratio`` deck
+       runs at gear order 2, reltol 1e-4, with the step capped at 1/400 of
+       the period and at 100 ns; at a 300 ns cap two slow samples stopped in
+       the 7.6 pF case. The whole-circuit decks cap the step at 50 ns,
+       because at 100 ns the slow conversion stopped at a Schmitt flip at
+       145 µs. The ``por`` bench stays at backward Euler, reltol 3e-5, because
+       one fast sample stopped on its ramp at gear order 2. ``stop`` and
+       ``resume`` are not used, because they bring it on.
+     - ``ratio`` and ``por`` runs in CI; design notes
 
 Run table
 ---------
@@ -398,7 +412,13 @@ revision ``signoff run --only spec`` took 57.6 minutes while two hand-run
 conversions and three nominal ``ratio`` runs shared the 8 cores, and
 ``.ci/run`` on a clean clone with an empty HOME took 50.3 minutes and 329
 CPU-minutes while one or two hand-run conversions shared them; it passed its
-61 tests and ended SIGNOFF OPEN with the same 24 ratio figures.
+61 tests and ended SIGNOFF OPEN with the same 24 ratio figures. With the
+``ratio`` deck at gear order 2 (design notes), ``signoff run --only spec``
+took 27.6 minutes and 139 CPU-minutes for its 36 runs while four or five
+hand-run conversions shared the 8 cores, and ended OPEN with both of its
+measured rows met; with the latch capacitors it took 28.1 minutes and 147
+CPU-minutes with four to five other runs, and ended OPEN with both rows met
+again.
 
 .. list-table::
    :header-rows: 1
@@ -412,9 +432,11 @@ CPU-minutes while one or two hand-run conversions shared them; it passed its
      - supply_ratio
      - 3 × 8
      - none
-     - 9.1 minutes at tt, 10.0 at slow and 11.9 at fast without mismatch,
-       over the 3 minutes we aimed at; reltol 3e-5, which the periods at slow
-       need, costs most of it
+     - at gear order 2, reltol 1e-4, with the 100 ns cap: 3.4 minutes at
+       tt, 3.8 at slow and 4.2 at fast without mismatch, on a machine shared
+       with five other runs, still over the 3 minutes we aimed at; backward Euler at
+       reltol 3e-5 took 11.8, 10.5 and 16.4 minutes with six to eight other
+       runs
    * - ``por``
      - por_release
      - 3 × 4
@@ -424,15 +446,15 @@ CPU-minutes while one or two hand-run conversions shared them; it passed its
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
      - 1
-     - about 3.3 h at tt, from the first 60 µs (21,803 iterations in 232 s
-       at reltol 3e-5, 50 ns cap), and about 2.8 h at slow, an estimate from
-       the first 225 µs (17,874 iterations in 209 s); no whole conversion at
-       slow has run. A hand run at gear order 2,
-       reltol 1e-4, chgtol 1e-16, vntol 1e-4 and a 100 ns cap, on the
-       revision with the kit latch, finished a whole conversion at 2.741 ms
-       with 738,509 iterations (163,468 accepted and 74,307 rejected points)
-       and 10,966 s of analysis on a shared machine, about 1.7 CPU-hours at
-       the usual 8.5 ms an iteration
+     - gear order 2, reltol 1e-4, chgtol 1e-16, vntol 1e-4, 100 ns cap,
+       hand runs: on the revision with the kit latch a whole conversion at
+       tt took 738,509 iterations (163,468 accepted and 74,307 rejected
+       points) and 10,966 s of analysis, about 1.7 CPU-hours at the usual
+       8.5 ms an iteration; on the drawn latch the bench printed 180.9
+       CPU-minutes at tt and 166.7 at fast on a machine shared with up to
+       twelve other runs. No whole conversion at slow has finished; its
+       first 600 µs take about 35,000 to 47,000 iterations, so one would
+       cost about two CPU-hours
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V

@@ -200,6 +200,27 @@ C {lab_pin.sym} 1580 0 3 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1660 -10 3 0 {name=l39 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1660 -60 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 T {output wiring} 1690 -50 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1540 -90 0 0 {name=l40 lab=nl}
+C {sg13g2_pr/cap_cmim.sym} 1800 -60 0 0 {name=CL1
+model=cap_cmim
+w=3.65u
+l=3.65u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 -90 0 0 {name=l41 lab=nl}
+C {lab_pin.sym} 1800 -30 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1940 -60 0 0 {name=CL2
+model=cap_cmim
+w=3.65u
+l=3.65u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1940 -90 0 0 {name=l43 lab=out}
+C {lab_pin.sym} 1940 -30 0 0 {name=l44 lab=vss}
+T {about 20 fF each on the AND-OR node and the output: they
+slow the latch's flip so that ngspice follows it; without them a
+long time step that met a flip at ss, 0.4 V, 0 C let Newton overshoot
+to several volts and the run stopped (design notes)} 1760 40 0 0 0.2 0.2 {}
 T {Latch: out = high and out, or low. Set below the lower threshold,
 cleared above the upper. Drawn from 1 um2 devices rather than a kit
 AND-OR cell, whose minimum devices made the latch's decision a few

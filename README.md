@@ -32,19 +32,19 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 The blocks exist on transistors, and the ratio and power-on reset benches run
 in the sign-off run, where the main figure, the ratio's change over the
 supply, is met at every corner with mismatch on the schematic. The whole
-circuit has completed one conversion at tt, in a hand run outside CI, but a
-transistor-level conversion costs hours of CPU in ngspice, because every edge
-takes many time points at the integration settings that do not stop on NaN
+circuit has completed conversions at tt and fast in hand runs outside CI, but
+a transistor-level conversion costs two to three CPU-hours in ngspice: about
+40 node transitions a ring period, each taking about a dozen time points
 (`doc/design_review.rst`, R14 and R20; `doc/design_notes.rst`). Every row that
 is not met is listed in `signoff/pending` with its reason.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
 | por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | `signoff run signoff/capread.toml --only spec` on this revision, the same as in every sign-off run before it, schematic |
-| supply_ratio | at most 2 % | met | with mismatch (8 samples a corner) 0.25 to 1.11 % at tt, 0.06 to 0.79 % at slow and 0.31 to 1.47 % at fast; without mismatch 0.41 %, 0.52 % and 0.41 % | `signoff run signoff/capread.toml --only spec` on this revision, schematic; `signoff sim signoff/capread.toml ratio --samples 0` at each corner, schematic |
-| conversion_typical | at most 5 % | pending (not in CI) | 3.82 % (reading 3.634 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | one hand run of `benches/conversion.sp` at tt, schematic with the raised Schmitt thresholds and the kit latch, 738,509 iterations, about 1.7 CPU-hours |
-| conversion_corners | at most 10 % | pending | none | not run |
-| power | at most 300 nW | pending | none | not run |
+| supply_ratio | at most 2 % | met | with mismatch (8 samples a corner) 0.10 to 0.96 % at tt, 0.07 to 1.18 % at slow and 0.10 to 1.41 % at fast | `signoff run signoff/capread.toml --only spec` on this revision, schematic |
+| conversion_typical | at most 5 % | pending (not in CI) | 0.66 % (reading 3.523 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | one hand run of `make conversion` at tt, schematic with the drawn latch before its capacitors and a 100 ns step cap, 180.9 CPU-minutes on a shared machine; the first hand run, with the kit latch, gave the same codes and 3.82 % from other probe figures (design notes) |
+| conversion_corners | at most 10 % | pending | fast: N = 12, n = 2, s = 0, which reads 3.875 pF (10.7 % high) with the nominal Cd and Cu; the bench's 33 % is wrong, because its probes count leakage as capacitance at fast; slow: no conversion has finished | hand runs of the conversion deck at fast and slow, schematic |
+| power | at most 300 nW | pending (not in CI) | 64.0 nW at tt | the tt hand run above |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
 | startup | at most 1 conversion | pending | none | not run |
 | edge_counter | no edge error | pending | the counter alone counted four ΔΣ frames with the right sign at every wrap at ss, 0.4 V, 0 C | `benches/sign_timing.sp`, hand run, schematic |
@@ -71,9 +71,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
     make conversion    # netlists, controller, then one whole conversion at typical; prints the reading
     make test          # the measurement scripts' own tests
 
-`make conversion` runs for about two CPU-hours. Earlier settings were
-always stopped by ngspice first (see R14 and R20); the bench's present
-setting finished one conversion in a hand run. `make ratio` and `make por`
+`make conversion` runs for two to three CPU-hours. Its settings finished
+conversions at tt and fast in hand runs; at slow every conversion so far
+stopped on a Schmitt latch flip (see R20). `make ratio` and `make por`
 run the block benches of the sign-off run at the typical corner in a few
 minutes. The controller is built by Yosys into XSPICE gates for the benches,
 and `make test` also checks that converter.
