@@ -655,9 +655,13 @@ loads added inside the latch, over the first 600 µs:
 
 The latch now has two cap_cmim capacitors of about 20 fF (3.65 by 3.65 µm),
 one on the AND-OR node and one on the output. They slow the flip, which
-both rings share, so the period ratio hardly moves. Over the first 200 µs at
-tt the conversion deck then took 42,423 iterations against 42,100 without
-them.
+both rings share. Over the first 200 µs at tt the conversion deck then took
+42,423 iterations against 42,100 without them. At slow the conversion deck
+with the capacitors ran its first 2 ms at the 100 ns cap without a stop, past
+the 1.50 ms where the 50 ns cap had stopped without them, in 114,213
+iterations (a whole conversion there is about 10.8 ms). The sign-off run with them
+kept all 36 runs and changed the ratio over the supply by 0.10 to 0.96 % at
+tt, 0.07 to 1.18 % at slow and 0.10 to 1.41 % at fast.
 
 Conversions at tt and fast on the drawn latch
 ---------------------------------------------
@@ -675,16 +679,24 @@ twelve other runs shared the machine:
 - fast (ff, 0.6 V, 70 C): N = 12, n = 2, s = 0, 12.375 units above Cd,
   389.7 nW, 2,713 µs, 166.7 CPU-minutes. The probes gave Cd = 3.2174 pF and
   Cu = 116.89 fF, so the bench printed a reading of 4.664 pF and an error
-  of 33 %. Those probe figures are wrong, not the rings: at fast the
-  probes' currents hold leakage as well as C dV/dt (the empty array drew
-  2.7 times its current at tt), and the bench divides the whole current by
-  the ramp's slope. With the nominal Cd of 7 units and Cu of 0.2 pF the
+  of 33 %. Those probe figures are wrong, not the rings: the empty array's
+  current holds more than C dV/dt (2.7 times its current at tt, see below),
+  and the bench divides the whole current by the ramp's slope. With the nominal Cd of 7 units and Cu of 0.2 pF the
   same codes read 3.875 pF, 10.7 % high, which the ``ratio`` runs at fast
   already show (the sensor ring 14 % slower than the reference at code 10).
 
 The first conversion's probes had given Cd = 1.570 pF with the same Cu; that
 run's operating point came from gmin stepping and this one's from a
 transient operating point, which leaves the off groups' floating plates
-elsewhere at the start. This was not followed further. The probe needs a
-leakage term (two ramp slopes, or the current on a flat part subtracted)
-before any conversion figure at fast can stand.
+elsewhere at the start. A probe alone, ramped up over 10 µs, held for 2 µs
+and ramped down again (hand runs, schematic), shows why: the empty array
+still drew 64 nA at tt and 88 nA at fast while held at the rail, because the
+off groups' floating plates go on charging through their switches, while
+the full array drew 19 and 23 pA. Its capacitance on the way up was 1.608 pF
+at tt and 3.420 pF at fast, and half the difference of the up and down
+currents gave 1.518 and 2.354 pF; the full array gave 7.622 and 6.868 pF
+either way. So Cd as the probe measures it depends on the ramp's history,
+which moves the tt reading by about 3 % between the two runs, and at fast
+neither method gives a usable Cd. The probe has to be reworked (the off
+groups' plates set to where a ring leaves them, and the charging current
+kept out of the measurement) before a conversion figure can stand.

@@ -180,7 +180,9 @@ cases by hand.
        only a second-order method at loose tolerance gives, and those
        settings run away at latch edges (R20). One conversion at gear order
        2 finished in a hand run (reading 3.82 % above Cs, design notes), at
-       about 1.7 CPU-hours. Counting where that setting's points go (design
+       about 1.7 CPU-hours, and later hand runs on the drawn latch finished
+       at tt (0.66 %, 64.0 nW) and fast (the same setting; its probe figures
+       are not usable there). Counting where that setting's points go (design
        notes) found about 12 points a node transition, close to what
        second-order truncation control needs, and about 40 transitions a
        ring period in the two rings and the counter, half of the points in
