@@ -420,7 +420,10 @@ took 27.6 minutes and 139 CPU-minutes for its 36 runs while four or five
 hand-run conversions shared the 8 cores, and ended OPEN with both of its
 measured rows met; with the latch capacitors it took 28.1 minutes and 147
 CPU-minutes with four to five other runs, and ended OPEN with both rows met
-again.
+again. ``.ci/run`` of that revision on a clean clone beside a read-only copy
+of shared, with an empty HOME, took 19.4 minutes and 136 CPU-minutes while
+one hand run shared the machine: 61 tests passed, lock PASS, SIGNOFF OPEN,
+exit 0.
 
 .. list-table::
    :header-rows: 1
