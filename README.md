@@ -42,7 +42,7 @@ is not met is listed in `signoff/pending` with its reason.
 |---|---|---|---|---|
 | por_release | 0.20 to 0.37 V | met | 0.289 to 0.294 V tt, 0.306 to 0.309 V slow, 0.248 to 0.253 V fast (4 mismatch samples each) | `signoff run signoff/capread.toml --only spec` on this revision, the same as in every sign-off run before it, schematic |
 | supply_ratio | at most 2 % | met | with mismatch (8 samples a corner) 0.10 to 0.96 % at tt, 0.07 to 1.18 % at slow and 0.10 to 1.41 % at fast | `signoff run signoff/capread.toml --only spec` on this revision, schematic |
-| conversion_typical | at most 5 % | pending (not in CI) | 0.66 % (reading 3.523 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | one hand run of `make conversion` at tt, schematic with the drawn latch before its capacitors and a 100 ns step cap, 180.9 CPU-minutes on a shared machine; the first hand run, with the kit latch, gave the same codes and 3.82 %: the probe's Cd depends on the history of its ramp (design notes), so this figure is uncertain by about 3 % |
+| conversion_typical | at most 5 % | pending (not in CI) | 0.66 % (reading 3.523 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | one hand run of the conversion bench at tt (`signoff sim benches/long.toml conversion`, as `make conversion` runs it), schematic with the drawn latch before its capacitors and a 100 ns step cap, 180.9 CPU-minutes on a shared machine; the first hand run, with the kit latch, gave the same codes and 3.82 %: the probe's Cd depends on the history of its ramp (design notes), so this figure is uncertain by about 3 % |
 | conversion_corners | at most 10 % | pending | fast: N = 12, n = 2, s = 0, which reads 3.875 pF (10.7 % high) with the nominal Cd and Cu; the bench's 33 % is wrong, because its probe counts the off groups' plate-charging current as capacitance; slow: no conversion has finished | hand runs of the conversion deck at fast and slow, schematic |
 | power | at most 300 nW | pending (not in CI) | 64.0 nW at tt | the tt hand run above |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
@@ -54,8 +54,9 @@ is not met is listed in `signoff/pending` with its reason.
 
 Every figure above comes from the schematic (xschem netlists with estimated
 wire loads); nothing is drawn or extracted yet. The rings run at about 48 kHz
-at 3.5 pF, tt, 0.5 V (a period of 20.7 µs) and at about 15 kHz at slow, 0.4 V
-(67.4 µs), in the `ratio` runs above.
+at 3.5 pF, tt, 0.5 V (a period of 20.8 µs) and at about 15 kHz at slow, 0.4 V
+(67.6 µs), in `ratio` runs without mismatch on the revision before the latch
+capacitors.
 
 ## Sign-off
 
