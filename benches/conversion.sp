@@ -36,11 +36,11 @@ rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
 * Gear order 2 at reltol 1e-4, as in the ratio bench, finished whole conversions at tt and
-* fast. The step is capped at 50 ns. Before the Schmitt latch had its capacitors, the run at
-* slow stopped at 145 us with a 100 ns cap, where a long step met a latch's flip and Newton
-* ran away, and at 1.50 ms with 50 ns. At tt the 50 ns cap costs about 6 % more iterations
-* (doc/design_notes.rst). The cap is 1/400 of the ring period at tt and 1/1300 at slow, so
-* slow takes more capped points.
+* fast with a 100 ns cap. The step is capped at 50 ns here. Before the Schmitt latch had its
+* capacitors, the run at slow stopped at 145 us with a 100 ns cap, where a long step met a
+* latch's flip and Newton ran away, and at 1.50 ms with 50 ns. At tt the 50 ns cap costs
+* about 6 % more iterations (doc/design_notes.rst). The cap is 1/400 of the ring period at tt
+* and 1/1300 at slow, so slow takes more capped points.
 .option method=gear maxord=2 reltol=1e-4 chgtol=1e-16 vntol=1e-4
 .csparam vdd_corner={vdd}
 

@@ -55,8 +55,9 @@ let corner = vdd_corner
 * The step is capped at 1/400 of the ring period and at 100 ns. A longer step lets a Schmitt
 * flip and the ring's reversal land in one Newton solve, which can diverge; the kit's PSP
 * devices then return NaN and ngspice never recovers (see the design notes). At slow the
-* 7.6 pF case stopped so in two of eight samples with the cap at 300 ns. ngspice's stop and resume
-* restart the step control and led to the same failure, so every case is one plain run.
+* 7.6 pF case stopped so in two of eight samples with the cap at 300 ns. ngspice's stop and
+* resume restart the step control and led to the same failure, so every case is one plain
+* run.
 * Each case runs until both clocks have risen three times and takes the period from the
 * second rise to the third, because the first period from the 0 V start runs about 2 %
 * short. A run found too short is repeated twice as long, five times at most; the first

@@ -659,7 +659,9 @@ both rings share. Over the first 200 µs at tt the conversion deck then took
 42,423 iterations against 42,100 without them. At slow the conversion deck
 with the capacitors ran its first 2 ms at the 100 ns cap without a stop, past
 the 1.50 ms where the 50 ns cap had stopped without them, in 114,213
-iterations (a whole conversion there is about 10.8 ms). The sign-off run with them
+iterations, and at the bench's 50 ns cap in 147,122 (1,442 and 1,823
+CPU-seconds on a shared machine; a whole conversion there lasts about 10 ms).
+No whole conversion with the capacitors has run yet. The sign-off run with them
 kept all 36 runs and changed the ratio over the supply by 0.10 to 0.96 % at
 tt, 0.07 to 1.18 % at slow and 0.10 to 1.41 % at fast.
 

@@ -457,9 +457,13 @@ exit 0.
        points) and 10,966 s of analysis, about 1.7 CPU-hours at the usual
        8.5 ms an iteration; on the drawn latch the bench printed 180.9
        CPU-minutes at tt and 166.7 at fast on a machine shared with up to
-       twelve other runs. No whole conversion at slow has finished; its
-       first 600 µs take about 35,000 to 47,000 iterations, so one would
-       cost about two CPU-hours
+       twelve other runs. No whole conversion at slow has finished, so its
+       CPU time is an estimate: with the latch capacitors its first 2 ms
+       took 147,122 iterations and 1,823 CPU-seconds at the bench's 50 ns
+       cap (114,213 and 1,442 s at 100 ns) on a shared machine, and a
+       conversion there lasts about 10 ms, so one would cost about 2.5
+       CPU-hours. No whole conversion with the latch capacitors has run at
+       any corner
    * - ``startup``
      - startup, edge_counter
      - 3 × 3 at 0.4 V
