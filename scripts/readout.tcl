@@ -341,3 +341,258 @@ proc readout::trimmed_error {trim_units trim_pf cases} {
     }
     return $worst
 }
+
+# Times where a node crosses half of the rail, either way
+proc readout::toggles {table name} {
+    set times [column $table time]
+    set rail [column $table vdd]
+    set found {}
+    set last_time {}
+    foreach time $times node [column $table $name] supply $rail {
+        set level [expr {$node - $supply / 2.0}]
+        if {$last_time ne {} && (($last_level < 0.0 && $level >= 0.0) || ($last_level > 0.0 && $level <= 0.0))} {
+            set share [expr {$last_level / double($last_level - $level)}]
+            lappend found [expr {$last_time + $share * ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_level $level
+    }
+    return $found
+}
+
+# Whole cycles of one ring as {start end period}, between rising edges of its
+# clock. A cycle with its run low at any sample inside it holds a park or a
+# release and is left out, and so is the first whole cycle after each release.
+proc readout::ring_cycles {table clock run} {
+    set rises [edges $table $clock rise]
+    set count [llength $rises]
+    set dropped [lrepeat $count 0]
+
+    # parks and releases
+    set k 0
+    foreach time [column $table time] level [column $table $run] supply [column $table vdd] {
+        while {$k < $count && [lindex $rises $k] < $time} {
+            incr k
+        }
+        if {$k > 0 && $k < $count && $time < [lindex $rises $k] && $level < $supply / 2.0} {
+            lset dropped [expr {$k - 1}] 1
+        }
+    }
+
+    # first whole cycle after a release
+    set k 0
+    foreach release [edges $table $run rise] {
+        while {$k < $count && [lindex $rises $k] <= $release} {
+            incr k
+        }
+        if {$k < $count} {
+            lset dropped $k 1
+        }
+    }
+
+    set cycles {}
+    for {set k 0} {$k + 1 < $count} {incr k} {
+        if {![lindex $dropped $k]} {
+            set start [lindex $rises $k]
+            set end [lindex $rises $k+1]
+            lappend cycles [list $start $end [expr {$end - $start}]]
+        }
+    }
+    return $cycles
+}
+
+# Kept cycles of the reference ring as {start end period code}, with the code
+# read at the middle of each cycle. A cycle in which any code bit toggles is
+# left out, since its load changed part way through.
+proc readout::reference_cycles {table} {
+    set names {code4 code3 code2 code1 code0}
+    set changes {}
+    foreach name $names {
+        lappend changes {*}[toggles $table $name]
+    }
+    set changes [lsort -real $changes]
+    set total [llength $changes]
+
+    set cycles {}
+    set index 0
+    foreach cycle [ring_cycles $table clk_r run_r] {
+        lassign $cycle start end
+        while {$index < $total && [lindex $changes $index] <= $start} {
+            incr index
+        }
+        if {$index < $total && [lindex $changes $index] < $end} {
+            continue
+        }
+        lappend cycles [list {*}$cycle [word $table $names [expr {($start + $end) / 2.0}]]]
+    }
+    return $cycles
+}
+
+proc readout::check_window {from to} {
+    foreach bound [list $from $to] {
+        if {![string is double -strict $bound] || [string tolower $bound] in {nan -nan inf -inf}} {
+            error "window bound '$bound' is not a number"
+        }
+    }
+    if {$to <= $from} {
+        error "the window is empty ($from to $to)"
+    }
+}
+
+# Mean period of the sensor's kept cycles that lie wholly inside a window, as
+# {period cycles}
+proc readout::sensor_period {table from to} {
+    check_window $from $to
+    set total 0.0
+    set count 0
+    foreach cycle [ring_cycles $table clk_s run_s] {
+        lassign $cycle start end period
+        if {$start >= $from && $end <= $to} {
+            set total [expr {$total + $period}]
+            incr count
+        }
+    }
+    if {$count < 8} {
+        error "only $count kept sensor cycles between $from and $to s, fewer than 8"
+    }
+    return [list [expr {$total / $count}] $count]
+}
+
+# Mean period of the reference's kept cycles inside a window at each code, as a
+# dictionary of code to {period cycles} in rising order of code
+proc readout::reference_periods {table from to} {
+    check_window $from $to
+    set sums {}
+    foreach cycle [reference_cycles $table] {
+        lassign $cycle start end period code
+        if {$start >= $from && $end <= $to} {
+            set total 0.0
+            set count 0
+            if {[dict exists $sums $code]} {
+                lassign [dict get $sums $code] total count
+            }
+            dict set sums $code [list [expr {$total + $period}] [incr count]]
+        }
+    }
+    set periods {}
+    foreach code [lsort -integer [dict keys $sums]] {
+        lassign [dict get $sums $code] total count
+        dict set periods $code [list [expr {$total / $count}] $count]
+    }
+    return $periods
+}
+
+# Slope of the reference period per array unit: least squares through the mean
+# period at each code, weighted by its cycles
+proc readout::reference_slope {periods} {
+    if {[dict size $periods] < 2} {
+        error "a slope needs periods at two codes or more, not [dict size $periods]"
+    }
+    set weight 0.0
+    set code_sum 0.0
+    set period_sum 0.0
+    dict for {code entry} $periods {
+        lassign $entry period count
+        set weight [expr {$weight + $count}]
+        set code_sum [expr {$code_sum + $count * $code}]
+        set period_sum [expr {$period_sum + $count * $period}]
+    }
+    set code_mean [expr {$code_sum / $weight}]
+    set period_mean [expr {$period_sum / $weight}]
+
+    set spread 0.0
+    set product 0.0
+    dict for {code entry} $periods {
+        lassign $entry period count
+        set spread [expr {$spread + $count * ($code - $code_mean) ** 2}]
+        set product [expr {$product + $count * ($code - $code_mean) * ($period - $period_mean)}]
+    }
+    return [expr {$product / $spread}]
+}
+
+# Reading that the ring periods give inside a window, in array units above Cd.
+# Interpolates between the mean periods at N and N+1 when both have 4 kept
+# cycles; with only one of them, anchors the fitted slope at that code. The SAR
+# search tries N+1, and N unless it is 0, so a whole conversion interpolates.
+# Returns a dictionary: units, sensor_period, sensor_cycles, anchor, slope, method.
+proc readout::continuous_reading {table from to n_sar} {
+    foreach name {time vdd clk_s run_s clk_r run_r code4 code3 code2 code1 code0} {
+        column $table $name
+    }
+    if {![string is integer -strict $n_sar] || $n_sar < 0 || $n_sar > 30} {
+        error "N = $n_sar lies outside 0..30"
+    }
+    lassign [sensor_period $table $from $to] sensor sensor_cycles
+    set periods [reference_periods $table $from $to]
+
+    set usable {}
+    dict for {code entry} $periods {
+        if {[lindex $entry 1] >= 4} {
+            lappend usable $code
+        }
+    }
+    if {$usable eq {}} {
+        error "no reference code has 4 kept cycles between $from and $to s"
+    }
+    set upper [expr {$n_sar + 1}]
+    if {$n_sar in $usable && $upper in $usable} {
+        set anchor $n_sar
+        set slope [expr {[lindex [dict get $periods $upper] 0] - [lindex [dict get $periods $n_sar] 0]}]
+        set method interpolated
+    } elseif {$n_sar in $usable || $upper in $usable} {
+        set anchor [expr {$n_sar in $usable ? $n_sar : $upper}]
+        set slope [reference_slope $periods]
+        set method fitted
+    } else {
+        error "neither code $n_sar nor $upper has 4 kept reference cycles between $from and $to s (codes with 4: $usable)"
+    }
+    if {$slope <= 0} {
+        error "the reference period does not rise with the code (slope $slope s a unit)"
+    }
+
+    set units [expr {$anchor + ($sensor - [lindex [dict get $periods $anchor] 0]) / $slope}]
+    return [dict create units $units sensor_period $sensor sensor_cycles $sensor_cycles \
+        anchor $anchor slope $slope method $method]
+}
+
+proc readout::continuous_units {table from to n_sar} {
+    return [dict get [continuous_reading $table $from $to $n_sar] units]
+}
+
+# Window of one conversion, from the first done to the first valid rise
+# (index 0), or from one valid rise to the next
+proc readout::conversion_window {table {index 0}} {
+    if {![string is integer -strict $index] || $index < 0} {
+        error "conversion index '$index' is not a count"
+    }
+    set dones [edges $table done rise]
+    if {$dones eq {}} {
+        error "done never rises in the waveform"
+    }
+    set first [lindex $dones 0]
+    set valids {}
+    foreach t [edges $table valid rise] {
+        if {$t > $first} {
+            lappend valids $t
+        }
+    }
+    if {$index >= [llength $valids]} {
+        error "valid rises [llength $valids] times after the first done, too few for conversion $index"
+    }
+    set from [expr {$index == 0 ? $first : [lindex $valids $index-1]}]
+    return [list $from [lindex $valids $index]]
+}
+
+# Reading of the conversion in array units above Cd: N + (n + s - 1/2)/4
+proc readout::conversion_units {n_sar n_ds s_ds} {
+    variable fixed_units
+    return [expr {[units $n_sar $n_ds $s_ds] - $fixed_units}]
+}
+
+# Conversion reading less the continuous reading, in array units
+proc readout::difference_units {n_sar n_ds s_ds continuous} {
+    if {![string is double -strict $continuous] || [string tolower $continuous] in {nan -nan inf -inf}} {
+        error "continuous reading '$continuous' is not a number"
+    }
+    return [expr {[conversion_units $n_sar $n_ds $s_ds] - $continuous}]
+}
