@@ -19,21 +19,31 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-controller: $(BUILD)/controller_gates.spice
+controller: $(BUILD)/logic_gates.spice $(BUILD)/sequencer_gates.spice
 
-# The controller as XSPICE gates for the benches. XSPICE has no multiplexer, and its
-# d_dff has active-high set and reset and no enable, so Yosys maps to those alone.
-GATES := hierarchy -check -top controller; proc; flatten; opt; techmap; opt; \
+# The controller and the frame sequencer as XSPICE gates for the benches, and the sequencer
+# alone for the edge counter's own bench. XSPICE has no multiplexer, and its d_dff has
+# active-high set and reset and no enable, so Yosys maps to those alone.
+RTL := rtl/controller.sv rtl/sequencer.sv rtl/readout_logic.sv
+GATES = hierarchy -check -top $(1); proc; flatten; opt; techmap; opt; \
 	dfflegalize -cell $$_DFF_PP0_ 01 -cell $$_DFF_PP1_ 01; \
 	abc -g AND,NAND,OR,NOR,XOR,XNOR; opt_merge; opt_clean -purge; check -assert
 
-$(BUILD)/controller.blif: rtl/controller.sv
+$(BUILD)/logic.blif: $(RTL)
 	@mkdir -p $(BUILD)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/controller_yosys.log \
-		-p 'read_slang $< --top controller; $(GATES); write_blif -icells $@'
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic_yosys.log \
+		-p 'read_slang $(RTL) --top readout_logic; $(call GATES,readout_logic); write_blif -icells $@'
 
-$(BUILD)/controller_gates.spice: $(BUILD)/controller.blif scripts/xspice_gates.tcl
-	tclsh scripts/xspice_gates.tcl $< $@ controller_gates rtl/controller.sv
+$(BUILD)/sequencer.blif: rtl/sequencer.sv
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/sequencer_yosys.log \
+		-p 'read_slang $< --top sequencer; $(call GATES,sequencer); write_blif -icells $@'
+
+$(BUILD)/logic_gates.spice: $(BUILD)/logic.blif scripts/xspice_gates.tcl
+	tclsh scripts/xspice_gates.tcl $< $@ logic_gates rtl/readout_logic.sv
+
+$(BUILD)/sequencer_gates.spice: $(BUILD)/sequencer.blif scripts/xspice_gates.tcl
+	tclsh scripts/xspice_gates.tcl $< $@ sequencer_gates rtl/sequencer.sv
 
 test:
 	tclsh tests/all.tcl

@@ -1,6 +1,6 @@
 * Controller through one conversion as XSPICE gates, driven through kit buffers
 
-.include controller_cosim.spice
+.include readout_logic.spice
 .include bridge_delay.spice
 
 .param vdd=0.5
@@ -25,8 +25,10 @@ xdone_buffer done done_in vdd 0 sg13g2_buf_1
 xahead_buffer ahead ahead_in vdd 0 sg13g2_buf_1
 xok_buffer vdd_ok ok_in vdd 0 sg13g2_buf_1
 
-xcontroller done ahead vdd_ok code4 code3 code2 code1 code0 hold sigma
-+ n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid vdd 0 controller_cosim
+* The sequencer's counter inputs rest low, and the counters' clear follows vdd_ok.
+xlogic done ahead vdd_ok 0 0 0 0 vdd_ok code4 code3 code2 code1 code0 hold sigma
++ n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid
++ sensor_stopped reference_stopped vdd 0 readout_logic
 
 * Buffer delay at the corner, with two kit inputs on the timed buffer
 vstep step 0 pwl(0 0 0.5u 0 0.51u {vdd} 1.5u {vdd} 1.51u 0)
@@ -43,8 +45,9 @@ xload_code1 array1 code1 vdd 0 sg13g2_buf_1
 xload_code0 array0 code0 vdd 0 sg13g2_buf_1
 xload_hold1 hold_load1 hold vdd 0 sg13g2_buf_1
 xload_hold2 hold_load2 hold vdd 0 sg13g2_buf_1
-xload_sigma1 sigma_load1 sigma vdd 0 sg13g2_buf_1
-xload_sigma2 sigma_load2 sigma vdd 0 sg13g2_buf_1
+
+* The bridges overrun ngspice's heap under maxord=1 (doc/design_notes.rst).
+.option method=gear maxord=2
 
 .control
 save done ahead vdd_ok code4 code3 code2 code1 code0 hold sigma

@@ -1,6 +1,7 @@
 * Edge counter through four delta-sigma frames: phase sign and done timing at the controller's inputs
 
 .include ../spice/edge_counter.spice
+.include ../build/sequencer_gates.spice
 .include bridge_delay.spice
 
 .param vdd=0.4
@@ -38,13 +39,27 @@ xok vdd_ok ok_in vdd 0 sg13g2_buf_1
 xhold hold hold_in vdd 0 sg13g2_buf_1
 xsigma sigma sigma_in vdd 0 sg13g2_buf_1
 
-xcounter clk_s clk_r hold sigma vdd_ok run_s run_r done ahead vdd 0 edge_counter
+xcounter clk_s clk_r hold vdd_ok sensor_stopped reference_stopped run_s run_r done ahead
++ s0 s4 r0 wrap clear_n vdd 0 edge_counter
+
+* Frame sequencer as XSPICE gates
+ainputs [%vd(s0 0) %vd(s4 0) %vd(r0 0) %vd(wrap 0) %vd(clear_n 0) %vd(vdd_ok 0) %vd(hold 0) %vd(sigma 0)]
++ [s0_d s4_d r0_d wrap_d clear_n_d vdd_ok_d hold_d sigma_d] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+xsequencer s0_d s4_d r0_d wrap_d clear_n_d vdd_ok_d hold_d sigma_d
++ sensor_stopped_d reference_stopped_d sequencer_gates
+aoutputs [sensor_stopped_d reference_stopped_d] [%vd(sensor_stopped 0) %vd(reference_stopped 0)]
++ output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * Controller input bridges and the rings' run inputs as loads
 xdone_delay done done_late vdd 0 bridge_delay
 xahead_delay ahead ahead_late vdd 0 bridge_delay
 xrun_s run_s_n run_s vdd 0 sg13g2_inv_1
 xrun_r run_r_n run_r vdd 0 sg13g2_inv_1
+
+* The sequencer's bridges overrun ngspice's heap under maxord=1 (doc/design_notes.rst).
+.option method=gear maxord=2
 
 .control
 save vdd clk_s clk_r done done_late ahead ahead_late run_s run_r hold

@@ -304,6 +304,33 @@ proc readout::analysis_seconds {path} {
     return $total
 }
 
+# Iterations and time points of the transient analyses, from rusage's lines
+proc readout::effort {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {key label} {
+        iterations {Transient iterations}
+        accepted {Accepted timepoints}
+        rejected {Rejected timepoints}
+    } {
+        set found [regexp -all -inline -line "^$label = (\\d+)\\s*$" $text]
+        if {$found eq {}} {
+            error "$path has no '$label' line"
+        }
+        set total 0
+        foreach {line count} $found {
+            incr total $count
+        }
+        dict set result $key $total
+    }
+    return $result
+}
+
 # An ngspice log whose run failed gives no figures
 proc readout::check_log {path} {
     if {![file readable $path]} {

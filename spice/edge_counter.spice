@@ -1,5 +1,6 @@
-* Edge counters and frame sequencer of kit cells, on the storage rail
-.subckt edge_counter clk_s clk_r hold sigma vdd_ok run_s run_r done ahead vdd vss
+* Edge counters of kit cells on the storage rail, with the park, restart and done timing
+.subckt edge_counter clk_s clk_r hold vdd_ok sensor_stopped reference_stopped run_s run_r done ahead
++ s0 s4 r0 r3_n reset_n vdd vss
 
 * sensor counter, 5-bit ripple
 xs0 s0 s0_n clk_s s0_n reset_n vdd vss sg13g2_dfrbp_1
@@ -13,25 +14,6 @@ xr0 r0 r0_n clk_r r0_n reset_n vdd vss sg13g2_dfrbp_1
 xr1 r1 r1_n r0_n r1_n reset_n vdd vss sg13g2_dfrbp_1
 xr2 r2 r2_n r1_n r2_n reset_n vdd vss sg13g2_dfrbp_1
 xr3 r3 r3_n r2_n r3_n reset_n vdd vss sg13g2_dfrbp_1
-
-* start park: each ring stops at its next edge after vdd_ok rises, until the first restart
-xreset_start reset_start vdd_ok vdd vss sg13g2_inv_1
-xstarted started reset_start start_request vdd vss sg13g2_nor2_1
-xstart_request start_request park_delayed started vdd vss sg13g2_nor2_1
-
-* sensor stop: its 16th edge in a SAR frame, the edge after the reference stopped in a park
-xfifteen fifteen s0 s1 s2 s3 vdd vss sg13g2_and4_1
-xsar_frame sar_frame s4 sigma vdd vss sg13g2_nor2_1
-xsar_stop sar_stop fifteen sar_frame vdd vss sg13g2_and2_1
-xsigma_stop sigma_stop sigma reference_stopped vdd vss sg13g2_and2_1
-xsensor_request sensor_request start_request sar_stop sigma_stop vdd vss sg13g2_or3_1
-xsensor_stop sensor_stopped sensor_running clk_s sensor_request reset_n vdd vss sg13g2_dfrbp_1
-
-* reference stop: its next edge at the start, or the wrap when hold is low
-xhold_n hold_n hold vdd vss sg13g2_inv_1
-xreference_start reference_start reference_start_n clk_r start_request reset_n vdd vss sg13g2_dfrbp_1
-xreference_wrap reference_wrap reference_wrap_n r3_n hold_n reset_n vdd vss sg13g2_dfrbp_1
-xreference_stop reference_stopped reference_start reference_wrap vdd vss sg13g2_or2_1
 
 * phase sign at every wrap; parity counts the wraps since the last park
 xparity parity parity_n r3_n parity_n reset_n vdd vss sg13g2_dfrbp_1

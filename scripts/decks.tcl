@@ -1,0 +1,55 @@
+# Decks of the command benches: a bench deck with its includes read in, behind the
+# corner's header and the cells that signoff supplies, run in its own ngspice process
+
+namespace eval decks {}
+
+# Deck text with every .include read in, without its .end
+proc decks::expand {path} {
+    if {![file readable $path]} {
+        error "no deck at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> name]} {
+            lappend lines [expand [file normalize [file join [file dirname $path] $name]]]
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines "\n"]
+}
+
+# Writes TITLE, the header and netlist, the expanded deck and any extra lines into
+# FOLDER/NAME.sp, runs ngspice there and returns the log's path. A run that ngspice
+# ends in error, or whose log shows a failed analysis, is an error.
+proc decks::run {folder name title deck header netlist {extra {}}} {
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    puts $channel [expand $deck]
+    foreach line $extra {
+        puts $channel $line
+    }
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed in $name: $message"
+    }
+    readout::check_log $log
+    return $log
+}
