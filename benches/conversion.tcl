@@ -1,75 +1,51 @@
 #!/usr/bin/env tclsh
-# Whole conversion at Cs 3.5 pF, scored against the reference load as built
+# Whole-circuit runs on transistors: one conversion at Cs 3.5 pF, scored against the
+# reference load as built, or the first conversion after the supply ramp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts readout.tcl]
 source [file join $root scripts decks.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "conversion: $name is not set"
-        exit 1
-    }
-}
-set folder $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
 
 proc fail {message} {
     puts stderr "conversion: $message"
     exit 1
 }
 
-# Reference load as built, from its own short run
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "conversion"}]
+if {$mode ni {conversion startup}} {
+    fail "mode must be conversion or startup, not '$mode'"
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+
+# Sensor period at 3.5 pF from ratio runs at each process's own corner. The period about
+# doubles for every 0.1 V less supply. The step cap follows it, so that a slow corner
+# costs as many points a period as a fast one.
+set periods {tt {0.5 20.8e-6} ss {0.4 67.6e-6} ff {0.6 17.7e-6}}
+set steps_per_period 200
+if {![dict exists $periods $env(SIGNOFF_PROCESS)]} {
+    fail "no ring period known for process '$env(SIGNOFF_PROCESS)'"
+}
+lassign [dict get $periods $env(SIGNOFF_PROCESS)] supply period
+set period [expr {$period * pow(2.0, ($supply - $env(SIGNOFF_VDD)) / 0.1)}]
+set cap [format %.3g [expr {$period / $steps_per_period}]]
+
 if {[catch {
-    set log [decks::run [file join $folder probe] probe "Load probe at $env(SIGNOFF_CORNER)" \
-        [file join $root benches load_probe.sp] $header $netlist]
-    set fixed [expr {[readout::logged $log fixed_pf] * 1e-12}]
-    set unit [expr {[readout::logged $log unit_ff] * 1e-15}]
+    if {$mode eq "conversion"} {
+        decks::run [file join $folder probe] probe "Load probe at $env(SIGNOFF_CORNER)" \
+            [file join $root benches load_probe.sp] $header $netlist
+    }
+    decks::run [file join $folder $mode] $mode "Whole-circuit $mode run at $env(SIGNOFF_CORNER)" \
+        [file join $root benches $mode.sp] $header $netlist [list ".param step_cap=$cap"]
+    set figures [exec tclsh [file join $root scripts ${mode}_figures.tcl] $folder]
 } message]} {
     fail $message
 }
-
-# The conversion
-if {[catch {
-    set log [decks::run [file join $folder conversion] conversion \
-        "Whole conversion at $env(SIGNOFF_CORNER)" \
-        [file join $root benches conversion.sp] $header $netlist]
-    set table [readout::load_table [file join $folder conversion conversion.dat]]
-    set effort [decks::effort $log]
-    set seconds [readout::analysis_seconds $log]
-    set sensor [expr {[readout::logged $log sensor_pf] * 1e-12}]
-} message]} {
-    fail $message
-}
-
-set converted [readout::conversions $table]
-if {$converted eq {}} {
-    fail "no conversion finished within the run"
-}
-set first [lindex $converted 0]
-dict with first {
-    set reading [readout::capacitance $n_sar $n_ds $s_ds $fixed $unit]
-}
-
-# power from the start park to the end of the conversion
-set dones [readout::edges $table done rise]
-if {[llength $dones] < 2} {
-    fail "the sequencer gave fewer than two dones"
-}
-set power [readout::average_power $table [lindex $dones 0] [dict get $first time]]
-
-puts [format "fixed_pf = %.5f" [expr {$fixed * 1e12}]]
-puts [format "unit_ff = %.3f" [expr {$unit * 1e15}]]
-puts [format "n_sar = %d" [dict get $first n_sar]]
-puts [format "n_ds = %d" [dict get $first n_ds]]
-puts [format "s_ds = %d" [dict get $first s_ds]]
-puts [format "reading_pf = %.5f" [expr {$reading * 1e12}]]
-puts [format "error_pct = %.4f" [expr {abs([readout::error_pct $reading $sensor])}]]
-puts [format "signed_error_pct = %.4f" [readout::error_pct $reading $sensor]]
-puts [format "power_nw = %.3f" [expr {$power * 1e9}]]
-puts [format "conversion_us = %.2f" [expr {([dict get $first time] - [lindex $dones 0]) * 1e6}]]
-puts [format "iterations = %d" [dict get $effort iterations]]
-puts [format "accepted_points = %d" [dict get $effort accepted]]
-puts [format "rejected_points = %d" [dict get $effort rejected]]
-puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+puts $figures
+puts "step_cap_ns = [format %.2f [expr {$cap * 1e9}]]"

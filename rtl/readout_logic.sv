@@ -6,9 +6,10 @@ module readout_logic (
     input  logic       done,
     input  logic       ahead,
     input  logic       vdd_ok,
-    input  logic       s0,
+    input  logic       first_s,
+    input  logic       first_s_n,
+    input  logic       first_r,
     input  logic       s4,
-    input  logic       r0,
     input  logic       wrap,
     input  logic       clear_n,
     output logic [4:0] code,
@@ -18,6 +19,8 @@ module readout_logic (
     output logic [2:0] n_ds,
     output logic       s_ds,
     output logic       valid,
+    output logic       watch_s,
+    output logic       watch_r,
     output logic       sensor_stopped,
     output logic       reference_stopped
 );
@@ -36,14 +39,17 @@ module readout_logic (
   );
 
   sequencer sequencer (
-      .s0(s0),
+      .first_s(first_s),
+      .first_s_n(first_s_n),
+      .first_r(first_r),
       .s4(s4),
-      .r0(r0),
       .wrap(wrap),
       .clear_n(clear_n),
       .vdd_ok(vdd_ok),
       .hold(hold),
       .sigma(sigma),
+      .watch_s(watch_s),
+      .watch_r(watch_r),
       .sensor_stopped(sensor_stopped),
       .reference_stopped(reference_stopped)
   );

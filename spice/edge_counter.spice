@@ -1,6 +1,6 @@
 * Edge counters of kit cells on the storage rail, with the park, restart and done timing
-.subckt edge_counter clk_s clk_r hold vdd_ok sensor_stopped reference_stopped run_s run_r done ahead
-+ s0 s4 r0 r3_n reset_n vdd vss
+.subckt edge_counter clk_s clk_r hold vdd_ok watch_s watch_r sensor_stopped reference_stopped
++ run_s run_r done ahead first_s first_s_n first_r s4 r3_n reset_n vdd vss
 
 * sensor counter, 5-bit ripple
 xs0 s0 s0_n clk_s s0_n reset_n vdd vss sg13g2_dfrbp_1
@@ -14,6 +14,11 @@ xr0 r0 r0_n clk_r r0_n reset_n vdd vss sg13g2_dfrbp_1
 xr1 r1 r1_n r0_n r1_n reset_n vdd vss sg13g2_dfrbp_1
 xr2 r2 r2_n r1_n r2_n reset_n vdd vss sg13g2_dfrbp_1
 xr3 r3 r3_n r2_n r3_n reset_n vdd vss sg13g2_dfrbp_1
+
+* first bits to the sequencer while it awaits an edge
+xwatch_high first_s s0 watch_s vdd vss sg13g2_and2_1
+xwatch_low first_s_n s0_n watch_s vdd vss sg13g2_and2_1
+xwatch_reference first_r r0 watch_r vdd vss sg13g2_and2_1
 
 * phase sign at every wrap; parity counts the wraps since the last park
 xparity parity parity_n r3_n parity_n reset_n vdd vss sg13g2_dfrbp_1
