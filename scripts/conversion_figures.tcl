@@ -1,34 +1,62 @@
 #!/usr/bin/env tclsh
-# Reading, error and power of the first conversion in a conversion bench's run folder
+# Reading, error, continuous reading and power of the first conversion in a
+# conversion bench's run folder
+
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set log [file join $folder run.log]
-set table [readout::load_table [file join $folder conversion.dat]]
+proc fail {message} {
+    puts stderr "conversion_figures: $message"
+    exit 1
+}
 
-set converted [readout::conversions $table]
-if {$converted eq {}} {
-    error "no conversion finished within the run"
+if {[llength $argv] != 1} {
+    fail "usage: conversion_figures.tcl FOLDER"
 }
-set first [lindex $converted 0]
+set folder [lindex $argv 0]
 
-# reference load as built, from the probe copies
-set probe {}
-foreach name {probe_empty_a probe_full_a probe_dummy_a probe_slope_v_per_s} {
-    lappend probe [readout::logged $log $name]
-}
-lassign [readout::reference_load {*}$probe] fixed unit
-dict with first {
-    set reading [readout::capacitance $n_sar $n_ds $s_ds $fixed $unit]
-}
-set sensor [expr {[readout::logged $log sensor_pf] * 1e-12}]
+if {[catch {
+    # reference load as built
+    set probe_log [file join $folder probe probe.log]
+    set fixed [expr {[readout::logged $probe_log fixed_pf] * 1e-12}]
+    set unit [expr {[readout::logged $probe_log unit_ff] * 1e-15}]
+    if {$fixed <= 0 || $unit <= 0} {
+        error "$probe_log gives Cd $fixed F and Cu $unit F; both must be positive"
+    }
 
-# power from the start park to the end of the first conversion
-set dones [readout::edges $table done rise]
-if {[llength $dones] < 2} {
-    error "the sequencer gave fewer than two dones"
+    set log [file join $folder conversion conversion.log]
+    set sensor [expr {[readout::logged $log sensor_pf] * 1e-12}]
+    set effort [readout::effort $log]
+    set seconds [readout::analysis_seconds $log]
+    set table [readout::load_table [file join $folder conversion conversion.dat]]
+
+    # first conversion after the start park
+    set dones [readout::edges $table done rise]
+    if {$dones eq {}} {
+        error "the sequencer never raised done"
+    }
+    set first {}
+    foreach conversion [readout::conversions $table] {
+        if {[dict get $conversion time] > [lindex $dones 0]} {
+            set first $conversion
+            break
+        }
+    }
+    if {$first eq {}} {
+        error "no conversion finished within the run"
+    }
+    lassign [readout::conversion_window $table 0] from to
+
+    dict with first {
+        set reading [readout::capacitance $n_sar $n_ds $s_ds $fixed $unit]
+        set continuous [readout::continuous_units $table $from $to $n_sar]
+        set conversion_units [readout::conversion_units $n_sar $n_ds $s_ds]
+        set difference [readout::difference_units $n_sar $n_ds $s_ds $continuous]
+    }
+    set signed_error [readout::error_pct $reading $sensor]
+    set power [readout::average_power $table $from $to]
+} message]} {
+    fail $message
 }
-set power [readout::average_power $table [lindex $dones 0] [dict get $first time]]
 
 puts [format "fixed_pf = %.5f" [expr {$fixed * 1e12}]]
 puts [format "unit_ff = %.3f" [expr {$unit * 1e15}]]
@@ -36,8 +64,14 @@ puts [format "n_sar = %d" [dict get $first n_sar]]
 puts [format "n_ds = %d" [dict get $first n_ds]]
 puts [format "s_ds = %d" [dict get $first s_ds]]
 puts [format "reading_pf = %.5f" [expr {$reading * 1e12}]]
-puts [format "error_pct = %.4f" [expr {abs([readout::error_pct $reading $sensor])}]]
-puts [format "signed_error_pct = %.4f" [readout::error_pct $reading $sensor]]
+puts [format "error_pct = %.4f" [expr {abs($signed_error)}]]
+puts [format "signed_error_pct = %.4f" $signed_error]
+puts [format "continuous_units = %.4f" $continuous]
+puts [format "conversion_units = %.4f" $conversion_units]
+puts [format "difference_units = %.4f" $difference]
 puts [format "power_nw = %.3f" [expr {$power * 1e9}]]
-puts [format "conversion_us = %.2f" [expr {([dict get $first time] - [lindex $dones 0]) * 1e6}]]
-puts [format "cpu_minutes = %.2f" [expr {[readout::analysis_seconds $log] / 60.0}]]
+puts [format "conversion_us = %.2f" [expr {($to - $from) * 1e6}]]
+puts [format "iterations = %d" [dict get $effort iterations]]
+puts [format "accepted_points = %d" [dict get $effort accepted]]
+puts [format "rejected_points = %d" [dict get $effort rejected]]
+puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]

@@ -2,33 +2,60 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts readout.tcl]
+source [file join $root tests synthetic.tcl]
+set cases [file join $root tests cases]
 set tclsh [info nameofexecutable]
 
-# A run folder with a waveform table made from piecewise-constant signals.
-# signals: name -> list of {time level}; the table is sampled every step.
-proc write_run {folder file signals names stop step log} {
-    file mkdir $folder
-    set channel [open [file join $folder $file] w]
-    puts $channel [join [concat time $names]]
-    for {set k 0} {$k * $step <= $stop} {incr k} {
-        set t [expr {$k * $step}]
-        set row [list $t]
-        foreach name $names {
-            set level 0.0
-            foreach change [dict get $signals $name] {
-                lassign $change at value
-                if {$at <= $t} {
-                    set level $value
-                }
-            }
-            lappend row $level
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Run folder of the conversion bench: the probe's log, the conversion's log and table
+proc conversion_folder {name changes {probe figures_probe.log}} {
+    global cases
+    set folder [makeDirectory figures_$name]
+    file mkdir [file join $folder probe] [file join $folder conversion]
+    file copy -force [file join $cases $probe] [file join $folder probe probe.log]
+    file copy -force [file join $cases figures_conversion.log] [file join $folder conversion conversion.log]
+    write_text [file join $folder conversion conversion.dat] [conversion_table $changes]
+    return $folder
+}
+
+# Run folder of the startup bench, at 0.4 V after a ramp of 100 us, with both ring nodes.
+# The runs rise at 60 us, before the start park, as when the logic wakes on the ramp.
+proc startup_folder {name changes} {
+    global cases
+    set folder [makeDirectory figures_$name]
+    file mkdir [file join $folder startup]
+    file copy -force [file join $cases figures_startup.log] [file join $folder startup startup.log]
+    write_text [file join $folder startup startup.dat] \
+        [conversion_table [dict merge {rings 1 rail 0.4 ramp 1000 held 600} $changes]]
+    return $folder
+}
+
+# Ends a startup table 5 us after a done rise, counted from 0 at the start park
+proc cut_after_done {folder index} {
+    set path [file join $folder startup startup.dat]
+    set last [expr {[lindex [readout::edges [readout::load_table $path] done rise] $index] + 5e-6}]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set kept [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[lindex $line 0] <= $last} {
+            lappend kept $line
         }
-        puts $channel [join $row]
     }
-    close $channel
-    set channel [open [file join $folder run.log] w]
-    puts $channel $log
-    close $channel
+    write_text $path [join $kept "\n"]
+}
+
+proc run_script {name folder} {
+    global root tclsh
+    exec $tclsh [file join $root scripts $name] $folder 2>@1
 }
 
 proc figure {output name} {
@@ -38,161 +65,156 @@ proc figure {output name} {
     return $value
 }
 
-proc bits {value width at} {
-    set levels {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend levels [list [list 0 0.0] [list $at [expr {(($value >> $bit) & 1) * 0.5}]]]
+proc figures {output names} {
+    set values {}
+    foreach name $names {
+        lappend values [figure $output $name]
     }
-    return $levels
+    return $values
 }
 
-set probe_log "probe_empty_a = -7.5e-08\nprobe_full_a = -3.85e-07\nprobe_dummy_a = -5e-09\nprobe_slope_v_per_s = 5e+04\nsensor_pf = 3.5\nTotal analysis time (seconds) = 120"
-
-proc conversion_signals {n_sar n_ds s_ds current} {
-    set signals [dict create vdd {{0 0.5}} supply [list [list 0 $current]] \
-        done {{0 0} {10 0.5} {12 0} {30 0.5} {32 0}} valid {{0 0} {100 0.5}}]
-    # The fields settle one sample before valid rises, as the bridges give them together.
-    foreach name {n_sar4 n_sar3 n_sar2 n_sar1 n_sar0} level [bits $n_sar 5 99] {
-        dict set signals $name $level
+# conversion: reading, error and power
+# Cd 1.42 pF and Cu 200 fF as built; the supply draws three times as much
+# outside the conversion, so a wrong power window shows.
+test figures-conversion-known {fields, reading, error, power and cost of a known run} -setup {
+    set folder [conversion_folder known {fields {10 2 1} idle_current -6e-7}]
+} -body {
+    figures [run_script conversion_figures.tcl $folder] {
+        fixed_pf unit_ff n_sar n_ds s_ds reading_pf error_pct signed_error_pct
+        power_nw conversion_us iterations accepted_points rejected_points cpu_minutes
     }
-    foreach name {n_ds2 n_ds1 n_ds0} level [bits $n_ds 3 99] {
-        dict set signals $name $level
-    }
-    dict set signals s_ds [lindex [bits $s_ds 1 99] 0]
-    return $signals
-}
-set conversion_names {vdd supply done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds}
+} -result {1.42000 200.000 10 2 1 3.54500 1.2857 1.2857 100.000 3734.80 738509 281904 20513 180.90}
 
-test conversion-reading {the reading, its error and the power come from a known run} -setup {
-    set folder [makeDirectory conversion_known]
-    write_run $folder conversion.dat [conversion_signals 10 2 1 2e-7] $conversion_names 120 0.5 $probe_log
+test figures-conversion-low {a reading below the truth has a negative signed error} -setup {
+    set folder [conversion_folder low {fields {9 0 0}}]
 } -body {
-    set output [exec $tclsh [file join $root scripts conversion_figures.tcl] $folder]
-    list [figure $output n_sar] [figure $output reading_pf] [figure $output error_pct] \
-        [figure $output power_nw] [figure $output cpu_minutes]
-} -result {10 3.52500 0.7143 100.000 2.00}
+    figures [run_script conversion_figures.tcl $folder] {reading_pf signed_error_pct error_pct}
+} -result {3.19500 -8.7143 8.7143}
 
-test conversion-sign {a reading below the truth has a negative signed error} -setup {
-    set folder [makeDirectory conversion_low]
-    write_run $folder conversion.dat [conversion_signals 9 0 0 2e-7] $conversion_names 120 0.5 $probe_log
+# conversion: continuous reading
+test figures-conversion-continuous {three tenths above N from the periods, the fields 0.075 above that} -setup {
+    set folder [conversion_folder continuous {fields {10 2 0}}]
 } -body {
-    set output [exec $tclsh [file join $root scripts conversion_figures.tcl] $folder]
-    list [figure $output reading_pf] [figure $output signed_error_pct] [figure $output error_pct]
-} -result {3.17500 -9.2857 9.2857}
+    figures [run_script conversion_figures.tcl $folder] {continuous_units conversion_units difference_units}
+} -result {10.3000 10.3750 0.0750}
 
-test conversion-no-valid {a run that never publishes a reading fails} -setup {
-    set folder [makeDirectory conversion_none]
-    set signals [conversion_signals 10 2 1 2e-7]
-    dict set signals valid {{0 0}}
-    write_run $folder conversion.dat $signals $conversion_names 120 0.5 $probe_log
+test figures-conversion-continuous-below {half a unit above N on a bent period, the fields below it} -setup {
+    set folder [conversion_folder continuous_below {sensor 257 bend {11 4} delta_sigma {10 11 10 11} fields {10 1 1}}]
 } -body {
-    exec $tclsh [file join $root scripts conversion_figures.tcl] $folder
+    figures [run_script conversion_figures.tcl $folder] {continuous_units conversion_units difference_units}
+} -result {10.5000 10.3750 -0.1250}
+
+# conversion: broken runs
+test figures-conversion-no-valid {a run that never publishes a reading fails} -setup {
+    set folder [conversion_folder no_valid {frozen valid}]
+} -body {
+    run_script conversion_figures.tcl $folder
 } -returnCodes error -match glob -result {*no conversion finished within the run*}
 
-test conversion-missing-probe {a log without the probe currents fails} -setup {
-    set folder [makeDirectory conversion_noprobe]
-    write_run $folder conversion.dat [conversion_signals 10 2 1 2e-7] $conversion_names 120 0.5 "sensor_pf = 3.5"
+test figures-conversion-no-fixed {a probe log without fixed_pf fails} -setup {
+    set folder [conversion_folder no_fixed {} figures_probe_no_fixed.log]
 } -body {
-    exec $tclsh [file join $root scripts conversion_figures.tcl] $folder
-} -returnCodes error -match glob -result {*prints no probe_empty_a*}
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*probe.log prints no fixed_pf*}
 
-# Start-up: a start park, then SAR frames of 16 edges per ring and delta-sigma frames of
-# 16 reference edges; ring_s may lose an edge in the first SAR frame.
-proc startup_signals {conversions missing readings} {
-    set t 1.0
-    set done {{0 0}}
-    set run_r {{0 0.5}}
-    set valid {{0 0}}
-    set ring_s {{0 0}}
-    set ring_r {{0 0}}
-    lappend done [list $t 0.5] [list [expr {$t + 0.2}] 0]
-    lappend run_r [list $t 0] [list [expr {$t + 0.5}] 0.5]
-    set t [expr {$t + 0.5}]
-    set fields {}
-    for {set c 0} {$c < $conversions} {incr c} {
-        for {set frame 0} {$frame < 5} {incr frame} {
-            for {set edge 1} {$edge <= 16} {incr edge} {
-                set at [expr {$t + $edge}]
-                if {!($c == 0 && $frame == 0 && $edge == 16 && $missing)} {
-                    lappend ring_s [list [expr {$at - 0.25}] 0.5] [list $at 0]
-                }
-                lappend ring_r [list [expr {$at - 0.2}] 0.5] [list [expr {$at + 0.05}] 0]
-            }
-            set end [expr {$t + 16.5}]
-            lappend done [list $end 0.5] [list [expr {$end + 0.2}] 0]
-            lappend run_r [list $end 0] [list [expr {$end + 0.5}] 0.5]
-            set t [expr {$end + 0.5}]
-        }
-        for {set frame 0} {$frame < 4} {incr frame} {
-            for {set edge 1} {$edge <= 16} {incr edge} {
-                set at [expr {$t + $edge}]
-                lappend ring_r [list [expr {$at - 0.2}] 0.5] [list [expr {$at + 0.05}] 0]
-            }
-            set end [expr {$t + 16.5}]
-            lappend done [list $end 0.5] [list [expr {$end + 0.2}] 0]
-            set t $end
-        }
-        lappend run_r [list $t 0] [list [expr {$t + 0.5}] 0.5]
-        lappend valid [list [expr {$t + 0.1}] 0.5]
-        lappend fields [list [expr {$t - 0.5}] [lindex $readings $c]]
-        set t [expr {$t + 0.5}]
-        lappend valid [list [expr {$t + 16}] 0]
-    }
-    set signals [dict create vdd {{0 0.4}} done $done valid $valid run_r $run_r ring_s $ring_s ring_r $ring_r]
-    foreach name {n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds} {
-        dict set signals $name {{0 0}}
-    }
-    foreach field $fields {
-        lassign $field at reading
-        lassign $reading n_sar n_ds s_ds
-        foreach name {n_sar4 n_sar3 n_sar2 n_sar1 n_sar0} bit {4 3 2 1 0} {
-            dict lappend signals $name [list $at [expr {(($n_sar >> $bit) & 1) * 0.4}]]
-        }
-        foreach name {n_ds2 n_ds1 n_ds0} bit {2 1 0} {
-            dict lappend signals $name [list $at [expr {(($n_ds >> $bit) & 1) * 0.4}]]
-        }
-        dict lappend signals s_ds [list $at [expr {$s_ds * 0.4}]]
-    }
-    return [list $signals $t]
-}
-set startup_names {vdd done valid run_r ring_s ring_r n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds}
-
-test startup-clean {two equal conversions with every edge give 1 and no edge error} -setup {
-    set folder [makeDirectory startup_clean]
-    lassign [startup_signals 2 0 {{10 2 1} {10 2 0}}] signals stop
-    write_run $folder startup.dat $signals $startup_names [expr {$stop + 2}] 0.05 \
-        "conversions_expected = 2\nTotal analysis time (seconds) = 60"
+test figures-conversion-no-supply {a table without the supply current fails} -setup {
+    set folder [conversion_folder no_supply {omit supply}]
 } -body {
-    set output [exec $tclsh [file join $root scripts startup_figures.tcl] $folder]
-    list [figure $output conversions_seen] [figure $output frames_judged] \
-        [figure $output conversions_to_valid] [figure $output edge_errors]
-} -result {2 18 1 0}
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*has no column 'supply'*}
 
-test startup-missed-edge {a sensor edge missing in the first frame counts once} -setup {
-    set folder [makeDirectory startup_missed]
-    lassign [startup_signals 2 1 {{10 2 1} {10 2 1}}] signals stop
-    write_run $folder startup.dat $signals $startup_names [expr {$stop + 2}] 0.05 \
-        "conversions_expected = 2\nTotal analysis time (seconds) = 60"
+test figures-conversion-no-table {a folder without the conversion table fails} -setup {
+    set folder [conversion_folder no_table {}]
+    file delete [file join $folder conversion conversion.dat]
 } -body {
-    figure [exec $tclsh [file join $root scripts startup_figures.tcl] $folder] edge_errors
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*no waveform table at*conversion.dat*}
+
+test figures-conversion-no-folder {no folder argument fails} -body {
+    exec $tclsh [file join $root scripts conversion_figures.tcl] 2>@1
+} -returnCodes error -match glob -result {*usage: conversion_figures.tcl FOLDER*}
+
+# startup: validity of the first reading
+test figures-startup-clean {every edge and a first reading within a quarter unit} -setup {
+    set folder [startup_folder clean {}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {
+        conversions_to_valid continuous_units conversion_units difference_units edge_errors
+        frames_judged iterations accepted_points rejected_points cpu_minutes
+    }
+} -result {1 10.3000 10.3750 0.0750 0 9 864377 327450 23556 210.50}
+
+test figures-startup-near-below {a first reading 0.125 unit below the continuous one is valid} -setup {
+    set folder [startup_folder near_below {sensor 257 bend {11 4} delta_sigma {10 11 10 11} fields {10 1 1}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {continuous_units difference_units conversions_to_valid}
+} -result {10.5000 -0.1250 1}
+
+test figures-startup-far-below {a first reading 0.425 unit below the continuous one is not valid} -setup {
+    set folder [startup_folder far_below {fields {10 0 0}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {difference_units conversions_to_valid}
+} -result {-0.4250 2}
+
+test figures-startup-far-above {a first reading 0.825 unit above the continuous one is not valid} -setup {
+    set folder [startup_folder far_above {fields {10 4 1}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {difference_units conversions_to_valid}
+} -result {0.8250 2}
+
+# startup: edges of the rings
+test figures-startup-sensor-edge {a sensor edge missing in the first SAR frame counts once} -setup {
+    set folder [startup_folder sensor_edge {ring_gaps {{s 1 16}}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {edge_errors frames_judged}
+} -result {1 9}
+
+test figures-startup-reference-edge {a reference edge missing in the third delta-sigma frame counts once} -setup {
+    set folder [startup_folder reference_edge {ring_gaps {{r 6 40}}}]
+} -body {
+    figure [run_script startup_figures.tcl $folder] edge_errors
 } -result 1
 
-test startup-first-invalid {a first reading a unit away from the second is not valid} -setup {
-    set folder [makeDirectory startup_first_off]
-    lassign [startup_signals 2 0 {{9 2 1} {10 2 1}}] signals stop
-    write_run $folder startup.dat $signals $startup_names [expr {$stop + 2}] 0.05 \
-        "conversions_expected = 2\nTotal analysis time (seconds) = 60"
+test figures-startup-sensor-delta-sigma {the sensor's edges in delta-sigma frames are not judged} -setup {
+    set folder [startup_folder sensor_delta_sigma {ring_gaps {{s 6 20}}}]
 } -body {
-    figure [exec $tclsh [file join $root scripts startup_figures.tcl] $folder] conversions_to_valid
-} -result 3
+    figure [run_script startup_figures.tcl $folder] edge_errors
+} -result 0
 
-test startup-short-run {a run that ends after one conversion of two shows the missing frames} -setup {
-    set folder [makeDirectory startup_short]
-    lassign [startup_signals 1 0 {{10 2 1}}] signals stop
-    write_run $folder startup.dat $signals $startup_names [expr {$stop + 2}] 0.05 \
-        "conversions_expected = 2\nTotal analysis time (seconds) = 60"
+test figures-startup-silent-ring {a reference ring node that never toggles misses 16 edges a frame} -setup {
+    set folder [startup_folder silent {frozen ring_r}]
 } -body {
-    figure [exec $tclsh [file join $root scripts startup_figures.tcl] $folder] edge_errors
-} -result 288
+    figure [run_script startup_figures.tcl $folder] edge_errors
+} -result 144
+
+# startup: runs cut short
+test figures-startup-short {a run that ends after the second delta-sigma frame misses two frames} -setup {
+    set folder [startup_folder short {}]
+    cut_after_done $folder 7
+} -body {
+    set output [run_script startup_figures.tcl $folder]
+    list {*}[figures $output {frames_judged edge_errors conversions_to_valid}] \
+        [regexp -line {^continuous_units} $output]
+} -result {7 64 2 0}
+
+test figures-startup-stalled {a sequencer that never raises done misses all nine frames} -setup {
+    set folder [startup_folder stalled {frozen {done valid}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {frames_judged edge_errors conversions_to_valid}
+} -result {0 288 2}
+
+# startup: broken runs
+test figures-startup-no-ring {a table without ring_r fails} -setup {
+    set folder [startup_folder no_ring {omit ring_r}]
+} -body {
+    run_script startup_figures.tcl $folder
+} -returnCodes error -match glob -result {*has no column 'ring_r'*}
+
+test figures-startup-no-log {a folder without the startup log fails} -setup {
+    set folder [startup_folder no_log {}]
+    file delete [file join $folder startup startup.log]
+} -body {
+    run_script startup_figures.tcl $folder
+} -returnCodes error -match glob -result {*no log at*startup.log*}
 
 cleanupTests
