@@ -702,3 +702,103 @@ which moves the tt reading by about 3 % between the two runs, and at fast
 neither method gives a usable Cd. The probe has to be reworked (the off
 groups' plates set to where a ring leaves them, and the charging current
 kept out of the measurement) before a conversion figure can stand.
+
+The load probe sweeps the ring's swing
+--------------------------------------
+
+The ramp probe of the last section gave a Cd that depended on where the
+operating point had left the off groups' plates. Its 0 V to rail ramp pushed
+each floating plate past the rail, the plates went on charging through their
+switches, and the probe divided that current by the slope along with the
+capacitive one. It read 1.401 or 1.570 pF at tt and 3.217 pF at fast.
+
+The probe is now a deck of its own, ``benches/load_probe.sp``, a short
+analysis in its own ngspice process at the corner's models and rail, in place
+of the ramped subcircuit ``benches/load_probe.spice``. It holds an array with
+every group off, one with every group on and the dummy switches, each driven
+by a voltage source, with the code bits at the rail's levels. The sources
+sweep the node between 0.28 and 0.73 of the rail, the loaded node's minimum
+and maximum in the ``ratio`` run at tt and code 10 (0.138 and 0.367 V). A
+parked ring stops at the top of its swing, and a group leaves the node there
+with its plate on the rail, so the sweep starts at the top with every off
+plate on the rail. After one fall and rise the deck takes the charge into each
+node over the next fall and the rise after it, each window running from the
+middle of one turn to the middle of the next, and the rise less the fall is
+twice the charge on capacitance. A steady leakage current adds the same charge
+to both windows and drops out. The charge comes from a meter on each source's
+current (a current-controlled source into 1 F), which integrates with the
+simulator's own method.
+
+Two details matter. The off plates leak most at the top of the swing, about
+0.2 nA for the whole empty array at fast, and the leakage falls as they drain,
+so a hold at the top gives the two windows unequal shares of it. When every
+copy held at each turn, the fast Cd moved by 0.08 % between holds of 10 and
+20 µs, so the empty array and the dummy now turn round in 0.1 µs. The full
+array's switches need a few microseconds to settle at slow (Cu was 0.012 % low
+with 5 µs holds), so that copy holds 10 µs at each turn.
+
+One ``signoff sim`` run at each corner with ``--samples 0`` (a scratch
+configuration that lists only this bench, schematic, 5 µs ramps), with the
+CPU time of the analysis as ``rusage`` prints it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cd
+     - Cu
+     - Dummy
+     - Empty array's net leakage
+     - CPU time
+   * - tt
+     - 1.40054 pF
+     - 199.731 fF
+     - 29.40 fF
+     - 16 pA
+     - 4.2 s
+   * - slow
+     - 1.53901 pF
+     - 219.524 fF
+     - 31.71 fF
+     - 9 pA
+     - 6.4 s
+   * - fast
+     - 1.26219 pF
+     - 179.941 fF
+     - 27.14 fF
+     - 200 pA
+     - 6.0 s
+
+Each run took 9,000 to 10,300 iterations over the 55 PSP devices of the three
+copies. Cd sits within 0.7 fF of seven of the corner's units (200.04, 219.86
+and 180.22 fF from the kit's area and edge densities). Cu sits about 0.3 fF
+below one unit, because the off groups add about 9.6 fF at tt to the empty
+array through their plates' switches, which the full array's plates on the
+rail do not.
+
+Hand runs of the same deck at each corner (schematic), with one setting
+changed at a time, moved the figures as follows:
+
+- ramps of 2.5, 10 and 20 µs: Cd by at most 0.0012 % at tt, 0.0004 % at slow
+  and 0.013 % at fast (the 20 µs ramp), Cu by at most 0.004 %;
+- measuring the first or the sixth sweep in place of the second: by at most
+  0.0004 %;
+- off plates started 50 or 25 mV below the rail or 20 or 50 mV above it: Cd by
+  at most 0.012 % at tt, 0.009 % at slow and 0.021 % at fast, Cu by at most
+  0.005 %;
+- each corner's own swing at code 10 from its ``ratio`` run (``signoff sim``
+  without mismatch on this revision, 0.19 to 0.64 of the rail at slow and 0.27
+  to 0.84 at fast): Cd by +0.008 % and −0.018 %;
+- full-array holds of 20 µs, and a tight run (gear order 2, reltol 1e-6, a
+  step cap of 1/400 of the ramp): by at most 0.010 %, the tight run at fast.
+
+The cancellation fails only once the plates sit well above the rail. Started
+90 mV above it at fast, Cd was 0.07 % low, and 130 mV above it, 0.53 % low,
+with 6 nA of leakage through the off switches.
+
+With these figures the codes of the hand-run conversions of the earlier
+section read 3.5227 pF at tt (N = 10, n = 2, s = 1, 0.65 % above Cs) and
+3.4890 pF at fast (N = 12, n = 2, s = 0, 0.32 % below Cs). That is arithmetic
+on the codes of those runs, whose schematic was before the latch capacitors.
+No conversion has been run with this probe yet, and the probe has not been
+run with mismatch.
