@@ -48,10 +48,10 @@ $(BUILD)/sequencer_gates.spice: $(BUILD)/sequencer.blif scripts/xspice_gates.tcl
 test:
 	tclsh tests/all.tcl
 
-# Whole-circuit runs at the typical corner, on transistors. Each takes hours of CPU time.
+# Whole-circuit runs at the typical corner, on transistors, about an hour of CPU time each
 LONG := benches/long.toml
 
-conversion startup reading: all
+conversion startup: all
 	signoff sim $(LONG) $@ --corner tt --samples 0
 
 # Block benches of the sign-off run, at the typical corner

@@ -34,7 +34,7 @@ xlogic done ahead vdd_ok first_s first_s_n first_r s4 wrap clear_n code4 code3 c
 rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
-.option method=gear maxord=2 reltol=1e-4 chgtol=1e-15 vntol=1e-4
+.option method=gear maxord=2 reltol=1e-4 chgtol=1e-15 vntol=1e-4 klu
 .csparam vdd_corner={vdd}
 .csparam step_cap={step_cap}
 

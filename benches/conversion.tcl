@@ -28,7 +28,7 @@ set netlist $env(SIGNOFF_NETLIST)
 # doubles for every 0.1 V less supply. The step cap follows it, so that a slow corner
 # costs as many points a period as a fast one.
 set periods {tt {0.5 20.8e-6} ss {0.4 67.6e-6} ff {0.6 17.7e-6}}
-set steps_per_period 200
+set steps_per_period 400
 if {![dict exists $periods $env(SIGNOFF_PROCESS)]} {
     fail "no ring period known for process '$env(SIGNOFF_PROCESS)'"
 }

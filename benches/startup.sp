@@ -32,7 +32,7 @@ rvalid valid valid_late 1meg
 cvalid valid_late 0 10p
 
 * integration as in the conversion bench
-.option method=gear maxord=2 reltol=1e-4 chgtol=1e-15 vntol=1e-4
+.option method=gear maxord=2 reltol=1e-4 chgtol=1e-15 vntol=1e-4 klu
 .csparam vdd_corner={vdd}
 .csparam step_cap={step_cap}
 

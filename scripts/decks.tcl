@@ -25,16 +25,25 @@ proc decks::expand {path} {
     return [join $lines "\n"]
 }
 
-# Writes TITLE, the header and netlist, the expanded deck and any extra lines into
-# FOLDER/NAME.sp, runs ngspice there and returns the log's path. A run that ngspice
-# ends in error, or whose log shows a failed analysis, is an error.
+# Writes TITLE, the header and netlist, the kit's standard cells, the expanded deck and
+# any extra lines into FOLDER/NAME.sp, runs ngspice there and returns the log's path. A
+# run that ngspice ends in error, or whose log shows a failed analysis, is an error.
 proc decks::run {folder name title deck header netlist {extra {}}} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $cells]} {
+        error "no standard-cell netlist at $cells"
+    }
     file mkdir $folder
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel "* $title"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
+    puts $channel ".include $cells"
     puts $channel [expand $deck]
     foreach line $extra {
         puts $channel $line
