@@ -802,3 +802,141 @@ section read 3.5227 pF at tt (N = 10, n = 2, s = 1, 0.65 % above Cs) and
 on the codes of those runs, whose schematic was before the latch capacitors.
 No conversion has been run with this probe yet, and the probe has not been
 run with mismatch.
+
+The frame sequencer moved into the logic
+----------------------------------------
+
+Each PSP device costs about 10 µs on every Newton iteration, and the
+sequencer's kit cells (its stop and start flip-flops, the start latch and
+about twenty gates) were about 200 of the whole circuit's 850 devices. The
+stops are now decided by ``rtl/sequencer.sv``, which Yosys builds with the
+controller into the logic's XSPICE gates, and the edge counter keeps in kit
+cells what the timing needs: the two ripple counters, the parity and
+``ahead`` flip-flops, the done pulse at a wrap, the park gate, the restart
+delay, the counters' clear and the gates that freeze the rings. The whole
+circuit now holds 658 PSP devices (502 in the edge counter, 70 in the two
+rings, 30 in the array and the dummy, 20 in the code drivers, 12 in the
+power-on reset and 24 in the kit buffers that time the controller's inputs).
+
+The sequencer reads the stops from the counter's bits. A ring stops at its
+first edge after ``vdd_ok`` rises (its first bit rises), at its 16th edge in a
+SAR frame (``s4`` or the reference wrap), and after the last delta-sigma wrap
+the sensor stops once its first bit has moved. Both rings' SAR stops are four
+flip-flops deep, so they freeze the same ripple delay after their counted
+edges. A sensor stop is held in a flag until the restart clears the counters,
+because ``sigma`` and ``hold`` change at the done of a park, before the clear.
+
+The first version fed ``s0`` and ``r0`` straight into the logic's bridges, and
+a 200 µs slice at tt then took more iterations than the landed circuit
+(51,499 against 45,274), although each iteration was cheaper. Every ring edge
+became an event 1 ps later, and ngspice cuts its time step to reach each
+event and then grows it again at most twofold a step. The first bits now pass
+kit AND gates that the logic opens only while it awaits an edge (the start
+park, and after the last wrap for the sensor, where the gate of each level of
+``s0`` opens and the sensor stops once both have risen). The same slice then
+took 47,687 iterations, at 9.4 ms each against 12.5 ms for the landed
+circuit, with seven to eight runs on the machine. At slow, 0.4 V, 0 C the
+first 200 µs took 16,944 iterations and 145 s against 16,827 and 207 s.
+
+Integration settings of the whole circuit
+-----------------------------------------
+
+With the new sequencer, 200 µs slices of the conversion deck at tt, Cs 3.5 pF
+(``signoff sim`` without mismatch, schematic, gear order 2, vntol 1e-4 unless
+noted, seven to eight runs on the machine) were compared with a tight run
+(gear order 2, reltol 1e-5, vntol 1e-6, chgtol 1e-16, 5 ns cap). Periods are
+means over each ring's whole cycles after the first one after its release,
+in the first SAR frame (code 10000).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Accepted and rejected points
+     - CPU time
+     - Sensor period
+     - Reference period
+   * - tight
+     - 157,647
+     - 55,926 and 6,837
+     - 1,409 s
+     - 21.2795 µs
+     - 25.8294 µs
+   * - reltol 1e-4, chgtol 1e-16, 50 ns (as landed)
+     - 47,687
+     - 12,002 and 4,228
+     - 451 s
+     - −0.020 %
+     - −0.071 %
+   * - chgtol 1e-15, 50 ns
+     - 33,433
+     - 8,324 and 2,527
+     - 305 s
+     - −0.025 %
+     - −0.079 %
+   * - chgtol 1e-15, 100 ns
+     - 30,891
+     - 6,703 and 2,685
+     - 272 s
+     - −0.014 %
+     - −0.072 %
+   * - chgtol 1e-15, 100 ns, KLU
+     - 33,708
+     - 7,214 and 2,960
+     - 306 s
+     - −0.069 %
+     - −0.064 %
+   * - chgtol 1e-15, 200 ns, KLU
+     - 32,631
+     - 6,500 and 3,038
+     - 297 s
+     - −0.082 %
+     - −0.065 %
+   * - chgtol 1e-15, 100 ns, KLU, vntol 1e-3
+     - 33,523
+     - 7,226 and 2,964
+     - 296 s
+     - −0.082 %
+     - −0.052 %
+   * - chgtol 4e-15, 100 ns, KLU
+     - 24,573
+     - 5,170 and 1,775
+     - 222 s
+     - −0.21 %
+     - −0.19 %
+   * - reltol 2e-4, chgtol 1e-15, 100 ns, KLU
+     - 26,946
+     - 5,909 and 2,125
+     - 239 s
+     - −0.13 %
+     - −0.13 %
+   * - chgtol 1e-14, 100 ns, with or without KLU; xtrtol 20 or abstol 1e-11
+       with chgtol 1e-15, 100 ns and KLU
+     - NaN stop between 0.9 and 1.9 µs
+     -
+     -
+     -
+     -
+
+The tight run was made on the revision before the first bits were gated, which
+changes nothing in the rings. The loosest setting that keeps both periods
+within 0.1 % of the tight run is reltol 1e-4 with chgtol 1e-15. KLU costs a
+few percent of iterations but makes the operating point converge, where the
+default solver fell back to a transient operating point with its latches
+undefined; vntol 1e-3 saves nothing. Every looser setting either moves the
+periods by more than 0.1 % (chgtol 4e-15, reltol 2e-4) or stops on NaN at the
+first Schmitt flips. The benches use reltol 1e-4, chgtol 1e-15, vntol 1e-4
+and KLU, with the step capped at 1/400 of the ring period, which the
+conversion command estimates from the corner (52 ns at tt, 169 ns at slow,
+44 ns at fast). A cap of 325 ns at slow with reltol 2e-4 stopped on NaN at
+93 µs.
+
+Counting the points of a 50 µs stretch at tt, saved whole, by the node that
+moved most in each step, put 38 % of them in the two Schmitt stages (their
+skewed inverters' outputs and the latch), about a quarter in the counters'
+flip-flops (nearly all in steps under 1 ns), 13 % in the ramps of the loaded
+nodes and the rest in stage C and the clock buffers. Each ring period costs
+about 250 points in each ring, and about 17 points go to each node
+transition, close to what second-order truncation control needs at reltol
+1e-4.

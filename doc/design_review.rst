@@ -401,6 +401,74 @@ were found in our own runs.
        ``resume`` are not used, because they bring it on.
      - ``ratio`` and ``por`` runs in CI; design notes
 
+Review of the revised budgets
+-----------------------------
+
+After the whole conversion was measured at about three CPU-hours, the plan
+moved the frame sequencer out of the transistor netlist, took
+``reading_error`` from ring periods, gave ``startup`` one conversion and
+re-budgeted CI. That plan was reviewed from the specification, the plan, the
+limits and the landed circuits, by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - V1
+     - high
+     - The counter alone on transistors still leaves about 560 PSP devices
+       (0.69 of the cost of an iteration), and removing the sequencer's
+       ring-clocked flip-flops saves at most a fifth of the points, so a
+       conversion would still cost about 97 CPU-minutes with the machine
+       shared and 21 conversions would take over four hours of CI.
+     - Confirmed and still open. The sequencer moved into the logic (658
+       devices, 0.76 of the cost of an iteration) and the step settings were
+       chosen against a tight run, which together halve the cost of a slice
+       at tt. Removing the ring-clocked flip-flops saved no points. At about
+       an hour a conversion with eight runs on the machine, the nine runs of
+       the conversion rows need two rounds of eight and do not fit in CI's
+       120 minutes, so the conversion rows stay out of the sign-off run.
+     - run table; the conversion bench prints its iterations, points and
+       CPU time
+   * - V2
+     - high
+     - Built from the SystemVerilog, the sequencer's delays collapse: the
+       done pulse at a wrap vanishes, the park clears the counters for
+       picoseconds and ``done`` overtakes ``ahead``. The flow can also
+       remove delay cells as buffers.
+     - Fixed in the circuit. The restart delay, the done pulse at a wrap and
+       the gates that hold ``done`` behind ``ahead`` stay kit cells on the
+       rail in ``edge_counter``; the logic decides only which ring stops, and
+       its stops are held in flags until the clear. The flow is not built
+       yet.
+     - whole conversions at tt, slow and fast (hand runs, design notes);
+       ``benches/sign_timing.sp``
+   * - V3
+     - high
+     - A reading computed from periods with the controller's arithmetic is
+       quantised like a conversion's, so within 1/8 unit of a conversion
+       means equal, and an error that only a conversion makes passes.
+     - Fixed in the benches. Each conversion derives the continuous reading
+       of its own rings' periods and prints the difference from its reading
+       (``difference_units``); ``reading`` adds the worst quantisation that
+       a conversion can add.
+     - ``tests/continuous.test`` and ``tests/figures.test``; conversion runs
+   * - V4
+     - medium
+     - No run gave the startup row a reference at 0.4 V, and the old load
+       probe's Cd was 3 % off at tt and unusable at fast.
+     - Fixed in the benches. The startup run takes the continuous reading of
+       its own rings as its reference, and the load probe runs apart from the
+       conversion with its off plates started where a park leaves them
+       (0.02 % over ramp rate, plate start and sweep count).
+     - ``tests/figures.test``; ``benches/load_probe.sp`` at tt, slow and
+       fast (design notes)
+
 Run table
 ---------
 

@@ -3,7 +3,9 @@
 
 namespace eval decks {}
 
-# Deck text with every .include read in, without its .end
+# Deck text with every .include read in, without its .end. The deck's own supply
+# parameter is left out, because the corner's header sets vdd and a later .param
+# would override it.
 proc decks::expand {path} {
     if {![file readable $path]} {
         error "no deck at $path"
@@ -14,6 +16,9 @@ proc decks::expand {path} {
     set lines {}
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             continue
         }
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> name]} {
