@@ -93,6 +93,10 @@ let r_reach = 0
 let last_word = 0
 let last_load = 0
 let last_level = 0
+let last_warmth = 0
+let margin = 0
+let s_scale = 0
+let r_scale = 0
 let value = 0
 
 * cases: the trim at 3.5 pF, 0.5 V and 27 C, then 2.0 and 5.0 pF at the corner
@@ -112,15 +116,24 @@ while index < 3 & failed = 0
     let code_low = 30
   end
 
-  * A new case starts from the last run scaled by load and code, and by a factor of two
-  * for every 0.1 V of supply. Temperature moves the period either way by up to a quarter,
-  * so the first run of a case is made half as long again.
+  * A new case scales the last run by load and code, counting 0.5 pF (2.5 units) of node
+  * capacitance beside the load, and doubles the period for every 0.1 V of supply below
+  * the last case's. A higher supply gets no credit, because at fast the heat of 70 C
+  * nearly cancels it. A case at another supply or temperature runs 1.6 times as long
+  * to allow for the temperature.
   if index > 0
     let value = exp(6.93 * (last_level - level))
-    let s_reach = s_stop * loads[index] / last_load * value
-    let r_reach = r_stop * (7 + code_low) / (7 + last_word) * value
-    let reach = 1.5 * max(s_reach, r_reach)
-    let estimate = max(s_period * loads[index] / last_load, r_period * (7 + code_low) / (7 + last_word)) * value
+    if value < 1
+      let value = 1
+    end
+    let margin = 1.1
+    if abs(level - last_level) > 1m | abs(warmth - last_warmth) > 0.1
+      let margin = 1.6
+    end
+    let s_scale = (loads[index] + 0.5) / (last_load + 0.5) * value
+    let r_scale = (9.5 + code_low) / (9.5 + last_word) * value
+    let reach = margin * max(s_stop * s_scale, r_stop * r_scale)
+    let estimate = max(s_period * s_scale, r_period * r_scale)
   end
 
   let pass = 0
@@ -131,7 +144,7 @@ while index < 3 & failed = 0
       let slot = index * 32 + word
       if sensor[slot] = 0
         if last_load = loads[index]
-          let value = (7 + word) / (7 + last_word)
+          let value = (9.5 + word) / (9.5 + last_word)
           let reach = 1.05 * max(s_stop, r_stop * value)
           let estimate = max(s_period, r_period * value)
         end
@@ -149,7 +162,7 @@ while index < 3 & failed = 0
         * A reset brings back the header's temperature, so the case's own is set after
         * every reset. The PSP devices take it up: a ring's period matches a separate
         * process at that temperature to every printed digit.
-        while rises < 3 & attempts < 3
+        while rises < 2.5 & attempts < 3
           reset
           option temp = $&warmth
           tran $&tmax $&tlimit 0 $&tmax
@@ -164,13 +177,14 @@ while index < 3 & failed = 0
           let points = length(high_s)
           let up_s = high_s[1,points-1] - high_s[0,points-2]
           let up_r = high_r[1,points-1] - high_r[0,points-2]
+          * a count made from a mean can fall just short of a whole number
           let rises = mean(up_s gt 0) * (points - 1)
           if mean(up_r gt 0) * (points - 1) < rises
             let rises = mean(up_r gt 0) * (points - 1)
           end
           let tlimit = 1.6 * tlimit
         end
-        if rises < 3
+        if rises < 2.5
           echo reading_failed case $&index code $&word
           let failed = 1
         else
@@ -186,6 +200,7 @@ while index < 3 & failed = 0
           let last_word = word
           let last_load = loads[index]
           let last_level = level
+          let last_warmth = warmth
           echo period $&index $&word $&s_period $&r_period
         end
       end
