@@ -803,6 +803,116 @@ on the codes of those runs, whose schematic was before the latch capacitors.
 No conversion has been run with this probe yet, and the probe has not been
 run with mismatch.
 
+Reading error from ring periods
+-------------------------------
+
+A trim and two readings as whole conversions would cost three conversions a
+run, so the reading bench measures ring periods instead.
+``benches/reading.tcl`` writes one deck from ``benches/reading.sp`` with the
+corner's header and cells and runs it in one ngspice process, so the trim and
+both readings share one mismatch draw. The rings are fed as in the ratio
+bench. The trim runs Cs 3.5 pF at 0.5 V and 27 C on the corner's models, and
+the readings run 2.0 and 5.0 pF at the corner's own supply and temperature.
+Each case starts at the code N that the nominal 0.2 pF unit gives and measures
+the second period of both rings at N and at N+1. With q the reference period
+over the sensor period of the same run, the balance is
+x = N + (1 − q_N)/(q_N+1 − q_N). This is N + (T_s − T_N)/(T_N+1 − T_N) when
+the two sensor periods agree, and they agreed within 0.06 %. When x falls
+outside the pair, the case moves once to the pair that x points to. The
+reading is 7 + x units, and the trim sets the gain to 3.5 pF over the trim's
+units. ``scripts/reading.tcl`` then moves the trim and each reading by 1/8
+unit either way, the most that a conversion's quantisation adds, and reports
+the worst error.
+
+The temperature is set with ``option temp`` after every ``reset``, because a
+reset brings back the header's ``.temp``. The PSP devices do take it up. In
+hand runs of the sensor ring alone, its period at tt and 0.5 V went from
+21.17 µs at 27 C to 26.25 µs at 70 C, and at ss from 27.66 µs at 0 C to
+27.77 µs at 27 C. Each matched, to every printed digit, a separate ngspice
+process started at that temperature. A mismatch sample kept its period
+through ``alterparam`` and ``reset`` (27.615 µs with seed 1 and 27.741 µs with
+seed 2, at ss and 0 C).
+
+The integration setting is the ratio bench's. A hand run of the first version
+of the bench, which differed only in its run lengths, at tt with reltol 1e-5,
+vntol 1e-6 and a 5 ns cap put every balance within 0.013 units of the
+bench's and gave 2.41 % where the bench gave 2.33 %, in 7.5 CPU-minutes. The
+default chgtol cut the CPU time at slow by a third with the periods within
+0.05 %, but the same setting stopped at tt with "timestep too small" at node
+``run``, so we kept chgtol at 1e-16.
+
+The figures below come from the schematic, in ``signoff sim`` runs of the
+bench as ``benches/long.toml`` lists it, on the revision that set its run
+lengths. ``signoff sim`` takes no fewer than two mismatch samples, so slow ran
+two. The CPU time is the sum of the analyses that the bench prints, on a
+machine shared with five to eight other runs, where an identical tt run took
+2.1 and 2.6 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim
+     - 2.0 pF reads
+     - 5.0 pF reads
+     - Error without quantisation
+     - ``reading.error_pct``
+     - Transients, iterations, CPU time
+   * - tt
+     - 17.794 units
+     - 1.9915 pF
+     - 4.9935 pF
+     - 0.42 %
+     - 2.34 %
+     - 6, 59,906, 2.6 minutes
+   * - slow
+     - 16.214 units
+     - 1.9851 pF
+     - 5.0028 pF
+     - 0.74 %
+     - 2.84 %
+     - 10, 103,033, 3.5 minutes
+   * - fast
+     - 19.721 units
+     - 2.0695 pF
+     - 4.9994 pF
+     - 3.48 %
+     - 5.25 %
+     - 11, 129,527, 4.3 minutes
+   * - slow, sample 1
+     - 16.183 units
+     - 1.9727 pF
+     - 4.9661 pF
+     - 1.36 %
+     - 3.46 %
+     - 10, 104,626, 4.2 minutes
+   * - slow, sample 2
+     - 16.291 units
+     - 1.9970 pF
+     - 5.0044 pF
+     - 0.15 %
+     - 2.24 %
+     - 10, 102,255, 4.2 minutes
+
+At fast the 2.0 pF reading misses the specification's 5 %. That figure
+depends on how long the off groups have been off. Their bottom plates start
+where a park leaves them and then charge through their switches, as in the
+load probe, and at 70 C this moves the reference period for many cycles. In
+hand runs of the bench's deck at fast with a control block that ran 30
+cycles, the sensor period at 2.0 pF held at 11.481 µs while the reference
+period at code 4 grew from 10.963 µs in the bench's cycle to 11.300 µs in the
+30th, and was still growing by about 0.02 % a cycle. With the 30th cycle's
+periods at codes 4, 5, 21 and 22 the balance is 4.23 instead of 4.66 at
+2.0 pF and 20.95 instead of 21.17 at 5.0 pF, which reads 1.994 and 4.961 pF,
+0.77 % without quantisation and 2.04 % with it. At 27 C and at 0 C the
+period ratios moved by no more than 0.08 % over ten cycles, with no steady
+drift (fast at codes 12 and 13, tt at 2.0 pF and codes 3 and 4, slow at
+2.0 pF and codes 2 and 3). In a conversion a group has been off for anything
+from part of a frame to most of the conversion, so its reading lies between
+the two states. The bench measures
+the state just after a park, which at fast without mismatch is the worse of
+the two. Which state the row should be held to is still open.
+
 The frame sequencer moved into the logic
 ----------------------------------------
 
