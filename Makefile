@@ -48,14 +48,14 @@ $(BUILD)/sequencer_gates.spice: $(BUILD)/sequencer.blif scripts/xspice_gates.tcl
 test:
 	tclsh tests/all.tcl
 
-# Whole-circuit runs at the typical corner, on transistors, about an hour of CPU time each
+# Whole-circuit runs at the typical corner, on transistors, over an hour of CPU time each
 LONG := benches/long.toml
 
 conversion startup: all
 	signoff sim $(LONG) $@ --corner tt --samples 0
 
 # Block benches of the sign-off run, at the typical corner
-ratio por: all
+ratio reading por: all
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 signoff: all
