@@ -473,25 +473,11 @@ Run table
 ---------
 
 CPU times were measured on this project's machine with one thread per
-ngspice process, while other runs shared the machine. The whole sign-off run
-(``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 35.5 minutes
-and 260 CPU-minutes, nearly all of it in the 24 ``ratio`` runs, 39 minutes in
-a second run that shared the machine with two other runs, and 31.8 minutes
-(248 CPU-minutes) on the revision before the Schmitt changes of R21. On this
-revision ``signoff run --only spec`` took 57.6 minutes while two hand-run
-conversions and three nominal ``ratio`` runs shared the 8 cores, and
-``.ci/run`` on a clean clone with an empty HOME took 50.3 minutes and 329
-CPU-minutes while one or two hand-run conversions shared them; it passed its
-61 tests and ended SIGNOFF OPEN with the same 24 ratio figures. With the
-``ratio`` deck at gear order 2 (design notes), ``signoff run --only spec``
-took 27.6 minutes and 139 CPU-minutes for its 36 runs while four or five
-hand-run conversions shared the 8 cores, and ended OPEN with both of its
-measured rows met; with the latch capacitors it took 28.1 minutes and 147
-CPU-minutes with four to five other runs, and ended OPEN with both rows met
-again. ``.ci/run`` of that revision on a clean clone beside a read-only copy
-of shared, with an empty HOME, took 19.4 minutes and 136 CPU-minutes while
-one hand run shared the machine: 61 tests passed, lock PASS, SIGNOFF OPEN,
-exit 0.
+ngspice process, while other runs shared the machine; each figure says how
+many. ``signoff run`` runs eight processes at a time on the eight cores, so a
+bench with more runs than that needs more than one round. Earlier revisions'
+sign-off runs (before the reading bench joined them) took 17.7 to 50.3 minutes
+on a clean clone, depending on what shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -499,51 +485,56 @@ exit 0.
    * - Bench
      - Rows
      - Runs (corners × samples)
-     - Conversions a run
+     - PSP devices
      - CPU time a run
    * - ``ratio``
      - supply_ratio
      - 3 × 8
-     - none
+     - about 190
      - at gear order 2, reltol 1e-4, with the 100 ns cap: 3.4 minutes at
-       tt, 3.8 at slow and 4.2 at fast without mismatch, on a machine shared
-       with five other runs, still over the 3 minutes we aimed at; backward Euler at
-       reltol 3e-5 took 11.8, 10.5 and 16.4 minutes with six to eight other
-       runs
-   * - ``por``
-     - por_release
-     - 3 × 4
-     - none
-     - about 40 s at tt
-   * - ``conversion``
-     - conversion_typical, conversion_corners, power, low_supply
-     - 3 × 3, plus 3 at 0.35 V
-     - 1
-     - gear order 2, reltol 1e-4, chgtol 1e-16, vntol 1e-4, 100 ns cap,
-       hand runs: on the revision with the kit latch a whole conversion at
-       tt took 738,509 iterations (163,468 accepted and 74,307 rejected
-       points) and 10,966 s of analysis, about 1.7 CPU-hours at the usual
-       8.5 ms an iteration; on the drawn latch the bench printed 180.9
-       CPU-minutes at tt and 166.7 at fast on a machine shared with up to
-       twelve other runs. No whole conversion at slow has finished, so its
-       CPU time is an estimate: with the latch capacitors its first 2 ms
-       took 147,122 iterations and 1,823 CPU-seconds at the bench's 50 ns
-       cap (114,213 and 1,442 s at 100 ns) on a shared machine, and a
-       conversion there lasts about 10 ms, so one would cost about 2.5
-       CPU-hours. No whole conversion with the latch capacitors has run at
-       any corner
-   * - ``startup``
-     - startup, edge_counter
-     - 3 × 3 at 0.4 V
-     - 2
-     - not run
+       tt, 3.8 at slow and 4.2 at fast without mismatch, with five other
+       runs on the machine
    * - ``reading``
      - reading_error
      - 3 × 3
-     - 3
-     - not run
-   * - ``sign_timing``
+     - about 190
+     - 2.1 to 2.6 minutes at tt, 3.5 at slow and 4.3 at fast without
+       mismatch, 4.2 at slow with mismatch, with five to eight other runs
+   * - ``por``
+     - por_release
+     - 3 × 4
+     - 12
+     - about 40 s at tt
+   * - ``conversion`` (make target)
+     - conversion_typical, conversion_corners, power, low_supply
+     - 3 × 3, plus 3 at 0.35 V
+     - 658, and 55 in the probe's own run
+     - 80.8 minutes at tt on this revision (550,970 iterations, 133,960
+       accepted and 43,013 rejected points) with six to eight other runs;
+       the landed revision before it took 180.9 minutes at tt with up to
+       twelve other runs, and 738,509 iterations on the revision before that
+   * - ``startup`` (make target)
+     - startup, edge_counter
+     - 3 × 3 at 0.4 V
+     - 658
+     - not run on this revision; one conversion after the ramp, so about a
+       conversion's cost
+   * - ``sign_timing`` (hand run)
      - none (S2)
-     - 1, by hand at ss, 0.4 V, 0 C
-     - none
-     - 20 minutes
+     - 1 at ss, 0.4 V, 0 C
+     - about 500
+     - 20 minutes on the revision with the sequencer in kit cells; not run
+       on this revision
+
+A 200 µs slice at tt (the start park and half of the first SAR frame) took
+45,274 iterations and 565 s on the landed revision, 47,687 iterations and
+451 s once the sequencer ran in the logic, and 33,708 iterations and 306 s
+with the settings chosen (design notes), each with seven to eight runs on the
+machine. At slow the first 200 µs took 16,827 iterations and 207 s on the
+landed revision and 16,944 and 145 s with the sequencer in the logic.
+
+Nine conversions of about 80 minutes need two rounds of eight, so the
+conversion rows alone would take about 160 minutes of CI, against CI's 120.
+The conversion and startup benches therefore run as make targets
+(``benches/long.toml``) and their rows stay in ``signoff/pending`` with the
+hand-run figures.
