@@ -26,7 +26,7 @@ xahead_buffer ahead ahead_in vdd 0 sg13g2_buf_1
 xok_buffer vdd_ok ok_in vdd 0 sg13g2_buf_1
 
 * The sequencer's counter inputs rest low, and the counters' clear follows vdd_ok.
-xlogic done ahead vdd_ok 0 0 0 0 0 vdd_ok code4 code3 code2 code1 code0 hold sigma
+xlogic done ahead vdd_ok 0 0 0 0 0 0 vdd_ok code4 code3 code2 code1 code0 hold sigma
 + n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid
 + watch_s watch_r sensor_stopped reference_stopped vdd 0 readout_logic
 

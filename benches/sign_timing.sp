@@ -40,14 +40,14 @@ xhold hold hold_in vdd 0 sg13g2_buf_1
 xsigma sigma sigma_in vdd 0 sg13g2_buf_1
 
 xcounter clk_s clk_r hold vdd_ok watch_s watch_r sensor_stopped reference_stopped
-+ run_s run_r done ahead first_s first_s_n first_r s4 wrap clear_n vdd 0 edge_counter
++ run_s run_r done ahead first_s first_s_n first_r s4 wrap parity clear_n vdd 0 edge_counter
 
 * Frame sequencer as XSPICE gates
-ainputs [%vd(first_s 0) %vd(first_s_n 0) %vd(first_r 0) %vd(s4 0) %vd(wrap 0) %vd(clear_n 0)
-+ %vd(vdd_ok 0) %vd(hold 0) %vd(sigma 0)]
-+ [first_s_d first_s_n_d first_r_d s4_d wrap_d clear_n_d vdd_ok_d hold_d sigma_d] input_bridge
+ainputs [%vd(first_s 0) %vd(first_s_n 0) %vd(first_r 0) %vd(s4 0) %vd(wrap 0) %vd(parity 0)
++ %vd(clear_n 0) %vd(vdd_ok 0) %vd(hold 0) %vd(sigma 0)]
++ [first_s_d first_s_n_d first_r_d s4_d wrap_d parity_d clear_n_d vdd_ok_d hold_d sigma_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-xsequencer first_s_d first_s_n_d first_r_d s4_d wrap_d clear_n_d vdd_ok_d hold_d sigma_d
+xsequencer first_s_d first_s_n_d first_r_d s4_d wrap_d parity_d clear_n_d vdd_ok_d hold_d sigma_d
 + watch_s_d watch_r_d sensor_stopped_d reference_stopped_d sequencer_gates
 aoutputs [watch_s_d watch_r_d sensor_stopped_d reference_stopped_d]
 + [%vd(watch_s 0) %vd(watch_r 0) %vd(sensor_stopped 0) %vd(reference_stopped 0)] output_bridge

@@ -17,13 +17,13 @@ cstore rail 0 250p
 vmeter rail core 0
 
 xcore core 0 cs code4 code3 code2 code1 code0 hold watch_s watch_r sensor_stopped reference_stopped
-+ done ahead vdd_ok first_s first_s_n first_r s4 wrap clear_n capread_core
++ done ahead vdd_ok first_s first_s_n first_r s4 wrap parity clear_n capread_core
 
 * sensor and its lead
 rlead cs sensor 1k
 csensor sensor 0 {cs_value}
 
-xlogic done ahead vdd_ok first_s first_s_n first_r s4 wrap clear_n code4 code3 code2 code1 code0
+xlogic done ahead vdd_ok first_s first_s_n first_r s4 wrap parity clear_n code4 code3 code2 code1 code0
 + hold sigma n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid
 + watch_s watch_r sensor_stopped reference_stopped core 0 readout_logic
 

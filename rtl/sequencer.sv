@@ -16,6 +16,7 @@ module sequencer (
     input  logic first_r,
     input  logic s4,
     input  logic wrap,
+    input  logic parity,
     input  logic clear_n,
     input  logic vdd_ok,
     input  logic hold,
@@ -27,6 +28,7 @@ module sequencer (
 );
 
   logic started;
+  logic sar_stop_reference;
   logic wrap_stop;
   logic seen_high;
   logic seen_low;
@@ -37,10 +39,20 @@ module sequencer (
     else started <= 1'b1;
   end
 
-  // Reference stop at a wrap unless the frame is held
+  // Reference stop at the wrap of a SAR frame. It is clocked by the parity
+  // flip-flop, which the wrap toggles exactly as it clocks ahead, so the done of
+  // that park cannot reach the controller before ahead does.
+  always_ff @(posedge parity or negedge clear_n) begin
+    if (!clear_n) sar_stop_reference <= 1'b0;
+    else sar_stop_reference <= !sigma;
+  end
+
+  // Reference stop at the last delta-sigma wrap, when hold has fallen. The
+  // parity falls there, so this one takes the wrap itself; the sensor's later
+  // stop ends that park.
   always_ff @(posedge wrap or negedge clear_n) begin
     if (!clear_n) wrap_stop <= 1'b0;
-    else wrap_stop <= !hold;
+    else wrap_stop <= sigma && !hold;
   end
 
   // After the last wrap the sensor's first bit is watched on both levels. One of
@@ -70,6 +82,6 @@ module sequencer (
     else sensor_stopped <= 1'b1;
   end
 
-  assign reference_stopped = (!started && first_r) || wrap_stop;
+  assign reference_stopped = (!started && first_r) || sar_stop_reference || wrap_stop;
 
 endmodule

@@ -1,6 +1,6 @@
 * Edge counters of kit cells on the storage rail, with the park, restart and done timing
 .subckt edge_counter clk_s clk_r hold vdd_ok watch_s watch_r sensor_stopped reference_stopped
-+ run_s run_r done ahead first_s first_s_n first_r s4 r3_n reset_n vdd vss
++ run_s run_r done ahead first_s first_s_n first_r s4 r3_n parity reset_n vdd vss
 
 * sensor counter, 5-bit ripple
 xs0 s0 s0_n clk_s s0_n reset_n vdd vss sg13g2_dfrbp_1
@@ -25,11 +25,14 @@ xparity parity parity_n r3_n parity_n reset_n vdd vss sg13g2_dfrbp_1
 xsign sign s4 parity vdd vss sg13g2_xor2_1
 xahead ahead ahead_n r3_n sign vdd_ok vdd vss sg13g2_dfrbp_1
 
-* done pulse at a wrap that does not park, two delay cells wide
-xwrap_delay1 wrap_d1 r3_n vdd vss sg13g2_dlygate4sd3_1
-xwrap_delay2 wrap_d2 wrap_d1 vdd vss sg13g2_dlygate4sd3_1
-xwrap_late wrap_late_n wrap_d2 vdd vss sg13g2_inv_1
-xtick tick r3_n wrap_late_n hold vdd vss sg13g2_and3_1
+* done pulse at a wrap that does not park
+* The pulse is a flip-flop that clears itself through two delay cells, so it swings the whole
+* rail for about 1.3 us at ss, 0.4 V, 0 C. An AND of the wrap and its delayed copy gave a pulse
+* that a mismatch draw could leave short of half the rail, and the conversion then hung.
+xtick tick tick_n r3_n hold tick_clear_n vdd vss sg13g2_dfrbp_1
+xtick_delay1 tick_d1 tick vdd vss sg13g2_dlygate4sd3_1
+xtick_delay2 tick_late tick_d1 vdd vss sg13g2_dlygate4sd3_1
+xtick_clear tick_clear_n tick_late reset_n vdd vss sg13g2_nor2b_1
 
 * park, done, and the restart after the delay
 * Five delay cells give about 1.7 us at ss, 0.4 V, 0 C, against about 1.5 us for the controller,
