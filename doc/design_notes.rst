@@ -1050,3 +1050,46 @@ nodes and the rest in stage C and the clock buffers. Each ring period costs
 about 250 points in each ring, and about 17 points go to each node
 transition, close to what second-order truncation control needs at reltol
 1e-4.
+
+The done pulse at a wrap, and done behind ahead
+-----------------------------------------------
+
+The review of the moved sequencer (W1 and W2 of the review table) found two
+timing faults in the edge counter's kit cells, shown with the kit's mismatch
+models at ss, 0.4 V. The done pulse at a delta-sigma wrap was the wrap AND
+its copy through two delay cells. At 0.4 V the AND's own delay ate most of
+that window, and in about a third of the mismatch seeds the pulse never
+reached half the rail, so the controller missed the done and the conversion
+hung. The pulse is now a flip-flop clocked by the wrap with ``hold`` as its
+data, which clears itself through two delay cells and a kit NOR. Once the
+logic decided the reference's SAR stop without delay, the done of that park
+could also reach the controller before ``ahead``. That stop is now clocked by
+the parity flip-flop, which the wrap clocks exactly as it clocks ``ahead``,
+and both stops pass two kit buffers before the park gate.
+
+A deck of those kit cells alone (the wrap flip-flop, ``ahead``, parity and the
+pulse, each path loaded as in the circuit, with the two buffers that time the
+controller's inputs), run with the kit's mismatch models in our scratch folder
+with 20 seeds each at ss, 0.4 V, 0 C and at ss, 0.4 V, 70 C, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - At ss, 0.4 V
+     - 0 C
+     - 70 C
+   * - done after ``ahead`` at the controller, SAR park at the wrap
+     - 1.12 to 2.50 µs
+     - 0.18 to 0.32 µs
+   * - done after ``ahead`` at the controller, delta-sigma wrap
+     - 0.30 to 1.34 µs
+     - 0.06 to 0.17 µs
+   * - width of the done pulse at a wrap, at the controller
+     - 1.17 to 2.55 µs
+     - 0.20 to 0.35 µs
+
+Done came after ``ahead`` and the pulse swung the whole rail in all 40 seeds.
+The margin at 70 C, 60 ns at the least, is the sum of an OR gate and four
+buffers against the matched flip-flops, so it scales with the kit cells' own
+delay. The fixed circuit has not been run through the mismatch seeds of the
+whole-circuit benches.

@@ -469,6 +469,87 @@ limits and the landed circuits, by reading alone.
      - ``tests/figures.test``; ``benches/load_probe.sp`` at tt, slow and
        fast (design notes)
 
+Review of the sequencer in the logic
+------------------------------------
+
+Moving the frame sequencer into the logic (design notes) was reviewed from the
+specification, the plan and a page that describes the change, without the
+circuits. The reviewer ran ngspice decks of the kit cells at ss, tt and ff
+with the kit's mismatch models and an Icarus stand-in of the sequence; no
+transistor-level conversion. W1 and W2 were fixed in the circuit; the fixed
+circuit has been run only as whole conversions without mismatch (design
+notes), and the mismatch seeds have not been rerun on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - W1
+     - high
+     - The done pulse at a delta-sigma wrap was the wrap AND its copy
+       through two delay cells, 0.33 µs wide at ss, 0.4 V, 0 C and 65 ns at
+       ss, 0.4 V, 70 C. With mismatch it never reached half the rail at the
+       controller in 6 of 20 seeds at ss, 0.4 V, 0 C, 11 of 30 at 70 C and 3
+       of 15 at tt, 0.4 V; with no done at the first wrap, hold never falls
+       and the conversion hangs. The circuit predates the move.
+     - Fixed in the circuit. The pulse is a flip-flop clocked by the wrap
+       with hold as its data, which clears itself through two delay cells
+       and a kit NOR, so it swings the whole rail for about a microsecond at
+       ss, 0.4 V.
+     - whole conversions at tt, slow and fast without mismatch; the
+       mismatch seeds are not rerun yet
+   * - W2
+     - high
+     - When the reference's wrap ends a SAR frame, the logic's stop was
+       instantaneous, so done reached the controller only 0.22 µs after
+       ``ahead`` at ss, 0.4 V, 0 C, and before it in 7 of 20 mismatch seeds.
+       The controller then takes the last frame's sign (a stand-in read
+       N = 16 for 20.4 units).
+     - Fixed in the circuit. The SAR reference stop is clocked by the parity
+       flip-flop, which the wrap clocks as it clocks ``ahead``, and both stops
+       pass two kit buffers before the park gate, so done follows ``ahead`` by
+       the park gate, the done gates and two buffers.
+     - whole conversions without mismatch; mismatch seeds not rerun
+   * - W3
+     - medium
+     - The sequencer ran with 1 ps bridges and XSPICE delays, where kit cells
+       at ss, 0.4 V, 0 C would take about a microsecond for each of its
+       stops.
+     - Partly fixed. Both stops now pass two kit buffers, as the controller's
+       inputs do. The watch gates' inputs do not, because they only open
+       before the edge that they wait for.
+     - whole conversions
+   * - W4
+     - low
+     - At the end of a conversion the sensor freezes about 1.4 µs after its
+       counted edge and the reference 3.3 to 3.6 µs after its own, so the
+       first SAR frame of every later conversion needs the sensor to lead by
+       about 3.5 µs to count as ahead. No reading changed in the stand-in,
+       because the delta-sigma frames recover it.
+     - Open. A start park at the beginning of every conversion would make
+       the stops equal.
+     - back-to-back conversions (not run); listed with ``fine_sweep``
+   * - W5
+     - low
+     - At ss, 0.4 V, 0 C a delta-sigma code change reaches the array about
+       6.4 µs after the counted edge, later than 2 % of the period at 2 pF,
+       and the groups rejoin away from where they left at a park. The
+       estimate by hand is about 0.01 unit.
+     - Open, as R12 and S2 (``sign_to_done``).
+     - conversion runs' ``difference_units``
+   * - W6
+     - low
+     - If the parity flip-flop were cleared only by ``vdd_ok``, the second
+       SAR frame would take a wrong sign.
+     - Already handled. The parity flip-flop is cleared by the counters'
+       clear at every restart.
+     - ``tests`` do not cover it; whole conversions
+
 Run table
 ---------
 

@@ -48,9 +48,9 @@ targets, with their hand-run figures in `signoff/pending`.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met | see the sign-off report (4 mismatch samples a corner) | `signoff run signoff/capread.toml`, schematic |
-| supply_ratio | at most 2 % | met | see the sign-off report (8 mismatch samples a corner) | `signoff run signoff/capread.toml`, schematic |
-| reading_error | at most 5 % | met at tt and slow, pending at fast | 2.34 % tt, 2.84 % slow and 5.25 % fast without mismatch, each with 1/8 unit of quantisation on the trim and the reading | `signoff sim` of the reading bench at each corner, schematic; the sign-off run adds 3 mismatch samples a corner |
+| por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone of this revision's sign-off set-up, schematic |
+| supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
+| reading_error | at most 5 % | met at tt and slow, pending at fast | with 3 mismatch samples a corner: 1.98 to 2.37 % at tt, 2.24 to 3.46 % at slow, 5.44 and 5.52 % at fast, where the third sample gave no value; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic |
 | conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt on this revision, schematic, 80.8 CPU-minutes |
 | conversion_corners | at most 10 % | pending (not in CI) | slow and fast: see `signoff/pending` | hand runs of the conversion bench, schematic |
 | power | at most 300 nW | pending (not in CI) | 63.8 nW at tt without the logic | the tt hand run above |
