@@ -1042,14 +1042,21 @@ conversion command estimates from the corner (52 ns at tt, 169 ns at slow,
 44 ns at fast). A cap of 325 ns at slow with reltol 2e-4 stopped on NaN at
 93 µs.
 
-Counting the points of a 50 µs stretch at tt, saved whole, by the node that
-moved most in each step, put 38 % of them in the two Schmitt stages (their
+Counting the points of a 50 µs stretch at tt (reltol 2e-4, 100 ns cap),
+saved whole, by the node that moved most in each step, put 38 % of them in the two Schmitt stages (their
 skewed inverters' outputs and the latch), about a quarter in the counters'
 flip-flops (nearly all in steps under 1 ns), 13 % in the ramps of the loaded
 nodes and the rest in stage C and the clock buffers. Each ring period costs
 about 250 points in each ring, and about 17 points go to each node
-transition, close to what second-order truncation control needs at reltol
-1e-4.
+transition, close to what second-order truncation control needs at that
+tolerance.
+
+The first runs of the conversion command at slow and fast ran at 0.5 V. The
+command writes the corner's header first and the bench deck after it, and
+the deck's own ``.param vdd=0.5`` overrode the header's supply; the slow run
+stopped on NaN at 953 µs with the 169 ns cap, whose period there was 27.6 µs.
+The command now leaves the deck's supply parameter out, as signoff does for a
+plain deck.
 
 The done pulse at a wrap, and done behind ahead
 -----------------------------------------------
