@@ -1100,3 +1100,41 @@ The margin at 70 C, 60 ns at the least, is the sum of an OR gate and four
 buffers against the matched flip-flops, so it scales with the kit cells' own
 delay. The fixed circuit has not been run through the mismatch seeds of the
 whole-circuit benches.
+
+Whole conversions on this revision
+----------------------------------
+
+Whole conversions of the conversion command (``signoff sim benches/long.toml
+conversion``, as ``make conversion`` runs it, without mismatch, schematic),
+each with the load probe's own run ahead of it and two to six other runs on
+the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N, n, s
+     - Reading and error against the load as built
+     - Continuous reading, difference
+     - Power, conversion time
+     - Iterations, accepted and rejected points, CPU time
+   * - tt, before the fixes of W1 and W2
+     - 10, 2, 1
+     - 3.5227 pF, +0.65 %
+     - 10.658 units, −0.033 unit
+     - 63.8 nW, 3,141 µs
+     - 550,970, 133,960 and 43,013, 80.8 minutes
+   * - slow
+     - 9, 1, 0
+     - 3.5422 pF, +1.20 %
+     - 9.186 units, −0.061 unit
+     - 9.3 nW, 10,559 µs
+     - 467,480, 116,790 and 35,022, 86.5 minutes
+
+Power is the rail's average from the first done to ``valid`` and leaves out
+the logic, which runs as XSPICE gates. The slow conversion is the first that
+has finished at that corner. Its sequence ran as intended: a done at the end
+of every frame, a delta-sigma done pulse 1.8 µs wide at each of the first
+three wraps, and ``valid`` 10.58 ms after the start. A hand run at tt on the
+revision before the gated first bits, with reltol 2e-4, gave the same N, n
+and s in 414,501 iterations and 62 CPU-minutes.
