@@ -1107,7 +1107,8 @@ Whole conversions on this revision
 Whole conversions of the conversion command (``signoff sim benches/long.toml
 conversion``, as ``make conversion`` runs it, without mismatch, schematic),
 each with the load probe's own run ahead of it and two to six other runs on
-the machine:
+the machine; for about 50 minutes of the tt and slow runs a sign-off run
+shared it too, with up to twenty processes on the eight cores:
 
 .. list-table::
    :header-rows: 1
@@ -1124,6 +1125,12 @@ the machine:
      - 10.658 units, −0.033 unit
      - 63.8 nW, 3,141 µs
      - 550,970, 133,960 and 43,013, 80.8 minutes
+   * - tt
+     - 10, 2, 1
+     - 3.5227 pF, +0.65 %
+     - 10.659 units, −0.034 unit
+     - 64.2 nW, 3,129 µs
+     - 550,550, 133,770 and 43,020, 99.6 minutes
    * - slow
      - 9, 1, 0
      - 3.5422 pF, +1.20 %

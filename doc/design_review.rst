@@ -590,10 +590,13 @@ on a clean clone, depending on what shared the machine.
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
      - 658, and 55 in the probe's own run
-     - 80.8 minutes at tt on this revision (550,970 iterations, 133,960
-       accepted and 43,013 rejected points) with six to eight other runs;
-       the landed revision before it took 180.9 minutes at tt with up to
-       twelve other runs, and 738,509 iterations on the revision before that
+     - at tt 99.6 minutes on this revision (550,550 iterations, 133,770
+       accepted and 43,020 rejected points) with up to twenty other
+       processes for part of the run, and 80.8 minutes (550,970 iterations)
+       before the fixes of W1 and W2 with six to eight other runs; at slow
+       86.5 minutes (467,480 iterations). The landed revision before took
+       180.9 minutes at tt with up to twelve other runs, and no conversion
+       had finished at slow
    * - ``startup`` (make target)
      - startup, edge_counter
      - 3 × 3 at 0.4 V

@@ -51,9 +51,9 @@ targets, with their hand-run figures in `signoff/pending`.
 | por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone of this revision's sign-off set-up, schematic |
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met at tt and slow, pending at fast | with 3 mismatch samples a corner: 1.98 to 2.37 % at tt, 2.24 to 3.46 % at slow, 5.44 and 5.52 % at fast, where the third sample gave no value; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic |
-| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt on this revision, schematic, 80.8 CPU-minutes |
+| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt on this revision, schematic, 99.6 CPU-minutes with the machine shared |
 | conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0); fast not run on this revision | hand run of the conversion command at slow on this revision, schematic, 86.5 CPU-minutes |
-| power | at most 300 nW | pending (not in CI) | 63.8 nW at tt without the logic | the tt hand run above |
+| power | at most 300 nW | pending (not in CI) | 64.2 nW at tt without the logic | the tt hand run above |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
 | startup, edge_counter | 1 conversion, no edge error | pending | none | the startup bench is a make target and has not been run on this revision |
 | sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
