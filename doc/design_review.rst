@@ -476,9 +476,10 @@ Moving the frame sequencer into the logic (design notes) was reviewed from the
 specification, the plan and a page that describes the change, without the
 circuits. The reviewer ran ngspice decks of the kit cells at ss, tt and ff
 with the kit's mismatch models and an Icarus stand-in of the sequence; no
-transistor-level conversion. W1 and W2 were fixed in the circuit; the fixed
-circuit has been run only as whole conversions without mismatch (design
-notes), and the mismatch seeds have not been rerun on it.
+transistor-level conversion. W1 and W2 were fixed in the circuit. The fixed
+paths were run again as a deck of their kit cells with 20 mismatch seeds at
+ss, 0.4 V, 0 C and at 70 C, and the fixed circuit as whole conversions at tt
+and slow without mismatch (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -501,8 +502,8 @@ notes), and the mismatch seeds have not been rerun on it.
        with hold as its data, which clears itself through two delay cells
        and a kit NOR, so it swings the whole rail for about a microsecond at
        ss, 0.4 V.
-     - whole conversions at tt, slow and fast without mismatch; the
-       mismatch seeds are not rerun yet
+     - the kit-cell deck with 40 mismatch seeds (the pulse reached the
+       controller in every one); whole conversions at tt and slow
    * - W2
      - high
      - When the reference's wrap ends a SAR frame, the logic's stop was
@@ -514,7 +515,9 @@ notes), and the mismatch seeds have not been rerun on it.
        flip-flop, which the wrap clocks as it clocks ``ahead``, and both stops
        pass two kit buffers before the park gate, so done follows ``ahead`` by
        the park gate, the done gates and two buffers.
-     - whole conversions without mismatch; mismatch seeds not rerun
+     - the kit-cell deck with 40 mismatch seeds (done after ``ahead`` in
+       every one, by at least 0.18 µs at a SAR park and 0.06 µs at a
+       delta-sigma wrap); whole conversions at tt and slow
    * - W3
      - medium
      - The sequencer ran with 1 ps bridges and XSPICE delays, where kit cells
