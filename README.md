@@ -31,7 +31,7 @@ On-Chip Solar Cell" (sections 2.2 and 3).
 The edge counter is kit cells on the rail: both ripple counters, the wrap
 parity, the `ahead` flip-flop, the done pulse, the restart delay and the gates
 that freeze the rings. The controller and the frame sequencer are
-SystemVerilog; the sequencer decides from the counter's bits which ring stops,
+SystemVerilog. The sequencer decides from the counter's bits which ring stops,
 and the whole-circuit benches run both as XSPICE gates that Yosys makes from
 the same source.
 
@@ -40,8 +40,8 @@ the same source.
 Every block exists on transistors. The ratio, reading and power-on reset
 benches run in the sign-off run, where the main figure, the ratio's change
 over the supply, is met at every corner with mismatch on the schematic.
-Whole conversions finish at tt and slow in hand runs, but one costs about
-80 CPU-minutes with the machine shared, and the nine runs of the conversion
+Whole conversions finish at tt and slow in hand runs, but one costs 80 to 100
+CPU-minutes with the machine shared, and the nine runs of the conversion
 rows need two rounds of CI's eight cores, which would take longer than CI's
 two hours. The conversion rows therefore stay outside the sign-off run as make
 targets, with their hand-run figures in `signoff/pending`.
