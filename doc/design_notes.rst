@@ -1137,6 +1137,12 @@ shared it too, with up to twenty processes on the eight cores:
      - 9.186 units, −0.061 unit
      - 9.3 nW, 10,559 µs
      - 467,480, 116,790 and 35,022, 86.5 minutes
+   * - fast
+     - 12, 2, 0
+     - 3.4890 pF, −0.32 %
+     - 12.426 units, −0.051 unit
+     - 374 nW at 0.6 V and 70 C, 2,712 µs
+     - 574,370, 145,280 and 46,233, 76.7 minutes
 
 Power is the rail's average from the first done to ``valid`` and leaves out
 the logic, which runs as XSPICE gates. The slow conversion is the first that

@@ -40,7 +40,7 @@ the same source.
 Every block exists on transistors. The ratio, reading and power-on reset
 benches run in the sign-off run, where the main figure, the ratio's change
 over the supply, is met at every corner with mismatch on the schematic.
-Whole conversions finish at tt and slow in hand runs, but one costs 80 to 100
+Whole conversions finish at every corner in hand runs, but one costs 80 to 100
 CPU-minutes with the machine shared, and the nine runs of the conversion
 rows need two rounds of CI's eight cores, which would take longer than CI's
 two hours. The conversion rows therefore stay outside the sign-off run as make
@@ -52,7 +52,7 @@ targets, with their hand-run figures in `signoff/pending`.
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met at tt and slow, pending at fast | with 3 mismatch samples a corner: 1.98 to 2.37 % at tt, 2.24 to 3.46 % at slow, 5.44 and 5.52 % at fast, where the third sample gave no value; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic |
 | conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt on this revision, schematic, 99.6 CPU-minutes with the machine shared |
-| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0); fast not run on this revision | hand run of the conversion command at slow on this revision, schematic, 86.5 CPU-minutes |
+| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on this revision, schematic, 86.5 and 76.7 CPU-minutes |
 | power | at most 300 nW | pending (not in CI) | 64.2 nW at tt without the logic | the tt hand run above |
 | low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
 | startup, edge_counter | 1 conversion, no edge error | pending | none | the startup bench is a make target and has not been run on this revision |
