@@ -478,8 +478,8 @@ circuits. The reviewer ran ngspice decks of the kit cells at ss, tt and ff
 with the kit's mismatch models and an Icarus stand-in of the sequence; no
 transistor-level conversion. W1 and W2 were fixed in the circuit. The fixed
 paths were run again as a deck of their kit cells with 20 mismatch seeds at
-ss, 0.4 V, 0 C and at 70 C, and the fixed circuit as whole conversions at tt
-and slow without mismatch (design notes).
+ss, 0.4 V, 0 C and at 70 C, and the fixed circuit as whole conversions at tt,
+slow and fast without mismatch (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ and slow without mismatch (design notes).
        and a kit NOR, so it swings the whole rail for about a microsecond at
        ss, 0.4 V.
      - the kit-cell deck with 40 mismatch seeds (the pulse reached the
-       controller in every one); whole conversions at tt and slow
+       controller in every one); whole conversions at every corner
    * - W2
      - high
      - When the reference's wrap ends a SAR frame, the logic's stop was
@@ -517,7 +517,7 @@ and slow without mismatch (design notes).
        the park gate, the done gates and two buffers.
      - the kit-cell deck with 40 mismatch seeds (done after ``ahead`` in
        every one, by at least 0.18 µs at a SAR park and 0.06 µs at a
-       delta-sigma wrap); whole conversions at tt and slow
+       delta-sigma wrap); whole conversions at every corner
    * - W3
      - medium
      - The sequencer ran with 1 ps bridges and XSPICE delays, where kit cells
