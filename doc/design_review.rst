@@ -561,7 +561,11 @@ ngspice process, while other runs shared the machine; each figure says how
 many. ``signoff run`` runs eight processes at a time on the eight cores, so a
 bench with more runs than that needs more than one round. Earlier revisions'
 sign-off runs (before the reading bench joined them) took 17.7 to 50.3 minutes
-on a clean clone, depending on what shared the machine.
+on a clean clone, depending on what shared the machine. On this revision
+``.ci/run`` on a clean clone beside a read-only copy of shared, with an empty
+HOME, took 29.3 minutes and 163 CPU-minutes for its 45 runs while one hand-run
+conversion and one other run shared the machine: 130 tests passed, lock PASS,
+SIGNOFF OPEN, exit 0.
 
 .. list-table::
    :header-rows: 1
