@@ -45,6 +45,29 @@ $(BUILD)/logic_gates.spice: $(BUILD)/logic.blif scripts/xspice_gates.tcl
 $(BUILD)/sequencer_gates.spice: $(BUILD)/sequencer.blif scripts/xspice_gates.tcl
 	tclsh scripts/xspice_gates.tcl $< $@ sequencer_gates rtl/sequencer.sv
 
+# The logic in the kit's standard cells, for its power on transistors at the rail's voltage.
+# The kit's Liberty stops at 1.08 V, so the typical one serves the mapping alone.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: logic_cells
+logic_cells: $(BUILD)/logic_cells.spice
+
+# Flattening leaves each output's inner name as a second wire, and insbuf would buffer every
+# such pair, so the purge comes first. -impltf keeps unused constant drivers out.
+CELLS = read_slang $(RTL) --top readout_logic; read_liberty -lib $(LIBERTY); \
+	synth -top readout_logic -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	opt_clean -purge; insbuf -buf sg13g2_buf_1 A X; check -assert; \
+	tee -o $(BUILD)/logic_cells_stat.txt stat -liberty $(LIBERTY)
+
+$(BUILD)/logic_cells.blif: $(RTL)
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic_cells_yosys.log -p '$(CELLS); write_blif -impltf $@'
+
+$(BUILD)/logic_cells.spice: $(BUILD)/logic_cells.blif scripts/logic_cells.tcl scripts/xspice_gates.tcl
+	tclsh scripts/logic_cells.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ logic_cells rtl/readout_logic.sv
+
 test:
 	tclsh tests/all.tcl
 
