@@ -702,3 +702,100 @@ which moves the tt reading by about 3 % between the two runs, and at fast
 neither method gives a usable Cd. The probe has to be reworked (the off
 groups' plates set to where a ring leaves them, and the charging current
 kept out of the measurement) before a conversion figure can stand.
+
+The logic's share of the power
+------------------------------
+
+The conversion bench runs the controller and the frame sequencer as XSPICE
+gates, which draw no current, so its 64.0 nW at tt leaves the logic out. We
+take the logic's share from the same RTL mapped to the kit's standard cells
+and simulated as transistors from the kit's cell netlists. The kit's Liberty
+stops at 1.08 V, so its power tables are of no use at 0.5 V.
+
+``make logic_cells`` synthesises ``rtl/readout_logic.sv`` with Yosys, with
+the typical Liberty (1.20 V, 25 C) for the mapping only, and
+``scripts/logic_cells.tcl`` writes ``build/logic_cells.spice`` with each
+instance's pins in the order of the kit's own subcircuit. The logic maps to
+165 cells: 39 ``sg13g2_dfrbpq_1`` flip-flops (the five code bits that reset
+to 1 are stored inverted), 125 gates and one tie cell, with 2,002 MOS
+devices, 1,248 of them in the flip-flops.
+
+``benches/logic_power.sp`` puts these cells alone behind a supply meter and
+drives their inputs through kit buffers with the sequence of one conversion
+as the edge counter produces it: vdd_ok rising, the start park, five SAR
+frames and four delta-sigma frames with the codes of the tt hand run
+(N = 10, n = 2, s = 1), and the last park. Frames are compressed to 30 µs,
+and the inputs then stay still. Each output drives the cell that it drives in
+the core. Just before each done and at the end, the deck compares the code,
+the flags and the result with the RTL's sequence and prints the mismatches as
+``logic_errors``. Its two figures are:
+
+- ``logic_energy_pj``, the energy drawn from 5 to 360 µs less the idle
+  leakage over the same 355 µs. It includes the charge of the logic's input
+  pins, which the drivers draw through their own meter, and with it a little
+  of the drivers' own switching.
+- ``logic_leakage_nw``, the average power from 380 to 480 µs.
+
+The conversion bench can then add the leakage over its conversion and the
+energy once. It does not do so yet, so the power row still stands at the
+64.0 nW of the readout alone. One run at each corner (``signoff sim`` of a scratch
+configuration that lists the deck, no mismatch, schematic from the kit's
+cell netlists, on a shared machine) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``logic_energy_pj`` (input pins)
+     - ``logic_leakage_nw``
+     - ``logic_errors``
+     - Iterations, analysis CPU time
+   * - tt, 0.5 V, 27 C
+     - 2.538 (0.467)
+     - 4.693
+     - 0
+     - 76,836, 35.0 min
+   * - slow, ss, 0.4 V, 0 C
+     - 1.624 (0.288)
+     - 0.0514
+     - 0
+     - 50,260, 23.7 min
+   * - fast, ff, 0.6 V, 70 C
+     - −2.92 (0.766)
+     - 317.0
+     - 0
+     - 70,178, 30.0 min
+
+A conversion at tt lasts about 3.1 ms, so the logic adds 4.69 nW of leakage
+and 0.82 nW of switching, 5.5 nW in all. That is 8.6 % on top of the 64.0 nW
+measured without it, which puts the readout near 69.5 nW against the
+specification's 300 nW. The idle state leaks a little more than the states
+that a conversion holds, so the leakage term errs high: on an earlier
+version of this deck with 12 µs frames, the quiet current between events at
+tt ranged from 8.6 to 9.3 nA against 9.34 nA idle. At fast the leakage is
+68 times the tt figure, and over the 355 µs window that difference of state
+outweighs the switching energy, which is why the energy there came out
+negative. The sum of the two terms is still right to a few percent, but the
+fast energy on its own means nothing.
+
+The cells are very slow at the slow corner. A flip-flop's clock to output
+took about 0.7 µs there, the gates from the seen flags to the stop net about 1 µs,
+and a ``sg13g2_buf_1`` about 1.5 µs to bring done to the clock threshold of
+its 34 flip-flops. An earlier version of the deck with 12 µs frames and done
+ticks of 1 and then 2 µs lost delta-sigma decisions there (``logic_errors``
+of 6 and 3), so events are now 2.5 µs apart or more. The counter's own done
+tick is two delay cells wide, about 0.7 µs at slow, so the logic in kit cells
+would need a stronger driver on done before it could replace the XSPICE
+gates. In the circuit ahead also changes at the reference wrap and the tick
+follows a few gate delays later, while in the mapped controller ahead passes
+several gates on its way to the flip-flops. The bench sets ahead at least 3.9 µs
+before done, so it does not check that timing.
+
+The integration settings came from those earlier runs. Gear order 2 at
+reltol 1e-4 with chgtol 1e-15, vntol 1e-4 and a 100 ns cap gave 2.582 pJ
+at tt against 2.590 pJ from backward Euler at reltol 3e-5 with a 1 µs cap,
+which took 86,066 iterations. With the default chgtol, a 1 µs cap stopped at
+slow and a 100 ns cap at tt, both with "timestep too small", and chgtol
+1e-15 stopped at fast. chgtol 1e-16 ran through at every corner. The deck also
+raises the sign-off options' 1e12 Ω node shunt to 1e18 Ω, because the shunts
+added 0.64 nA to the meter at the tt operating point.
