@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/capread.toml
 
-.PHONY: all netlists controller test conversion startup reading ratio por signoff clean
+.PHONY: all netlists controller test conversion startup startup_rows low_supply reading ratio por signoff clean
 
 all: netlists controller
 
@@ -76,6 +76,14 @@ LONG := benches/long.toml
 
 conversion startup: all
 	signoff sim $(LONG) $@ --corner tt --samples 0
+
+# The rows that CI cannot hold, at every corner and sample of the specification's rows:
+# startup and edge_counter at 0.4 V (nine runs), low_supply at 0.35 V, typical (three runs)
+startup_rows: all
+	signoff sim $(LONG) startup --corner tt,slow,fast --samples 3 --at vdd=0.4
+
+low_supply: all
+	signoff sim $(LONG) conversion --corner tt --samples 3 --at vdd=0.35
 
 # Block benches of the sign-off run, at the typical corner
 ratio reading por: all
