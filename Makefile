@@ -7,9 +7,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/capread.toml
 
-.PHONY: all netlists controller test conversion startup startup_rows low_supply reading ratio por signoff clean
+.PHONY: all netlists controller logic_cells test conversion startup startup_rows low_supply reading ratio por signoff clean
 
-all: netlists controller
+all: netlists controller logic_cells
 
 # xschem needs its user folder even with an empty HOME
 netlists: $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Whole-circuit runs on transistors: one conversion at Cs 3.5 pF, scored against the
-# reference load as built, or the first conversion after the supply ramp
+# reference load as built, with the logic's power from its kit cells, or the first
+# conversion after the supply ramp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts readout.tcl]
@@ -43,6 +44,12 @@ if {[catch {
     }
     decks::run [file join $folder $mode] $mode "Whole-circuit $mode run at $env(SIGNOFF_CORNER)" \
         [file join $root benches $mode.sp] $header $netlist [list ".param step_cap=$cap"]
+    # The whole-circuit run holds the logic as XSPICE gates, which draw nothing; its share of
+    # the power comes from the same logic in kit cells on transistors, at the same corner.
+    if {$mode eq "conversion"} {
+        decks::run [file join $folder logic] logic_power "Logic in kit cells at $env(SIGNOFF_CORNER)" \
+            [file join $root benches logic_power.sp] $header $netlist
+    }
     set figures [exec tclsh [file join $root scripts ${mode}_figures.tcl] $folder]
 } message]} {
     fail $message

@@ -14,7 +14,7 @@ vdrive drive_supply 0 {vdd}
 vdrive_meter drive_supply drive 0
 vload load 0 {vdd}
 
-xlogic done ahead vdd_ok first_s first_s_n first_r s4 wrap clear_n code4 code3 code2 code1 code0
+xlogic done ahead vdd_ok first_s first_s_n first_r s4 wrap parity clear_n code4 code3 code2 code1 code0
 + hold sigma n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds valid
 + watch_s watch_r sensor_stopped reference_stopped rail 0 logic_cells
 
@@ -66,6 +66,16 @@ vwrap wrap_source 0 pwl(0 {vdd} 47.5u {vdd} 47.52u 0 57.5u 0 57.52u {vdd}
 + 267.5u {vdd} 267.52u 0 282.5u 0 282.52u {vdd}
 + 297.5u {vdd} 297.52u 0 312.5u 0 312.52u {vdd})
 
+* Parity rises at each wrap after a park, with ahead, and the park's reset clears it; the
+* delta-sigma frames run without a park, so there it toggles at each wrap.
+vparity parity_source 0 pwl(0 0 57.6u 0 57.62u {vdd} 67.6u {vdd} 67.62u 0
++ 82.6u 0 82.62u {vdd} 97.6u {vdd} 97.62u 0
++ 117.6u 0 117.62u {vdd} 127.6u {vdd} 127.62u 0
++ 142.6u 0 142.62u {vdd} 157.6u {vdd} 157.62u 0
++ 177.6u 0 177.62u {vdd} 187.6u {vdd} 187.62u 0
++ 222.6u 0 222.62u {vdd} 252.6u {vdd} 252.62u 0
++ 282.6u 0 282.62u {vdd} 312.6u {vdd} 312.62u 0)
+
 vs4 s4_source 0 pwl(0 0 52.5u 0 52.52u {vdd} 67.6u {vdd} 67.62u 0
 + 87.5u 0 87.52u {vdd} 97.6u {vdd} 97.62u 0
 + 112.5u 0 112.52u {vdd} 127.6u {vdd} 127.62u 0
@@ -91,6 +101,7 @@ xdrive_first_s_n first_s_n first_s_n_source drive 0 sg13g2_buf_1
 xdrive_first_r first_r first_r_source drive 0 sg13g2_buf_1
 xdrive_s4 s4 s4_source drive 0 sg13g2_buf_1
 xdrive_wrap wrap wrap_source drive 0 sg13g2_buf_1
+xdrive_parity parity parity_source drive 0 sg13g2_buf_1
 xdrive_clear_n clear_n clear_n_source drive 0 sg13g2_buf_1
 
 * Output loads: code drivers, done tick, watch gates, park and run gates

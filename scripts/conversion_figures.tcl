@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Reading, error, continuous reading and power of the first conversion in a
-# conversion bench's run folder
+# conversion bench's run folder, the power with the logic's share from its kit-cell run
 
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
@@ -53,7 +53,18 @@ if {[catch {
         set difference [readout::difference_units $n_sar $n_ds $s_ds $continuous]
     }
     set signed_error [readout::error_pct $reading $sensor]
-    set power [readout::average_power $table $from $to]
+    set readout_power [readout::average_power $table $from $to]
+
+    # the logic's share: its leakage over the conversion and one conversion's switching energy
+    set logic_log [file join $folder logic logic_power.log]
+    set logic_errors [readout::logged $logic_log logic_errors]
+    if {$logic_errors != 0} {
+        error "$logic_log shows [expr {round($logic_errors)}] mismatches against the logic's sequence, so its power is not a conversion's"
+    }
+    set leakage [expr {[readout::logged $logic_log logic_leakage_nw] * 1e-9}]
+    set energy [expr {[readout::logged $logic_log logic_energy_pj] * 1e-12}]
+    set logic_power [expr {$leakage + $energy / ($to - $from)}]
+    set logic_seconds [readout::analysis_seconds $logic_log]
 } message]} {
     fail $message
 }
@@ -69,9 +80,12 @@ puts [format "signed_error_pct = %.4f" $signed_error]
 puts [format "continuous_units = %.4f" $continuous]
 puts [format "conversion_units = %.4f" $conversion_units]
 puts [format "difference_units = %.4f" $difference]
-puts [format "power_nw = %.3f" [expr {$power * 1e9}]]
+puts [format "readout_power_nw = %.3f" [expr {$readout_power * 1e9}]]
+puts [format "logic_power_nw = %.3f" [expr {$logic_power * 1e9}]]
+puts [format "power_nw = %.3f" [expr {($readout_power + $logic_power) * 1e9}]]
 puts [format "conversion_us = %.2f" [expr {($to - $from) * 1e6}]]
 puts [format "iterations = %d" [dict get $effort iterations]]
 puts [format "accepted_points = %d" [dict get $effort accepted]]
 puts [format "rejected_points = %d" [dict get $effort rejected]]
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+puts [format "logic_cpu_minutes = %.2f" [expr {$logic_seconds / 60.0}]]

@@ -14,12 +14,14 @@ proc write_text {path text} {
     close $channel
 }
 
-# Run folder of the conversion bench: the probe's log, the conversion's log and table
-proc conversion_folder {name changes {probe figures_probe.log}} {
+# Run folder of the conversion bench: the probe's log, the conversion's log and table, and
+# the log of the logic's kit-cell run (4 nW of leakage, 3.7348 pJ a conversion)
+proc conversion_folder {name changes {probe figures_probe.log} {logic figures_logic_power.log}} {
     global cases
     set folder [makeDirectory figures_$name]
-    file mkdir [file join $folder probe] [file join $folder conversion]
+    file mkdir [file join $folder probe] [file join $folder conversion] [file join $folder logic]
     file copy -force [file join $cases $probe] [file join $folder probe probe.log]
+    file copy -force [file join $cases $logic] [file join $folder logic logic_power.log]
     file copy -force [file join $cases figures_conversion.log] [file join $folder conversion conversion.log]
     write_text [file join $folder conversion conversion.dat] [conversion_table $changes]
     return $folder
@@ -81,9 +83,10 @@ test figures-conversion-known {fields, reading, error, power and cost of a known
 } -body {
     figures [run_script conversion_figures.tcl $folder] {
         fixed_pf unit_ff n_sar n_ds s_ds reading_pf error_pct signed_error_pct
-        power_nw conversion_us iterations accepted_points rejected_points cpu_minutes
+        readout_power_nw logic_power_nw power_nw conversion_us iterations accepted_points
+        rejected_points cpu_minutes logic_cpu_minutes
     }
-} -result {1.42000 200.000 10 2 1 3.54500 1.2857 1.2857 100.000 3734.80 738509 281904 20513 180.90}
+} -result {1.42000 200.000 10 2 1 3.54500 1.2857 1.2857 100.000 5.000 105.000 3734.80 738509 281904 20513 180.90 35.00}
 
 test figures-conversion-low {a reading below the truth has a negative signed error} -setup {
     set folder [conversion_folder low {fields {9 0 0}}]
@@ -116,6 +119,25 @@ test figures-conversion-no-fixed {a probe log without fixed_pf fails} -setup {
 } -body {
     run_script conversion_figures.tcl $folder
 } -returnCodes error -match glob -result {*probe.log prints no fixed_pf*}
+
+test figures-conversion-logic-errors {a logic run that lost the sequence gives no power} -setup {
+    set folder [conversion_folder logic_errors {} figures_probe.log figures_logic_power_errors.log]
+} -body {
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*shows 2 mismatches against the logic's sequence*}
+
+test figures-conversion-logic-no-leakage {a logic log without its leakage fails} -setup {
+    set folder [conversion_folder logic_no_leakage {} figures_probe.log figures_logic_power_no_leakage.log]
+} -body {
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*logic_power.log prints no logic_leakage_nw*}
+
+test figures-conversion-no-logic {a folder without the logic's run fails} -setup {
+    set folder [conversion_folder no_logic {}]
+    file delete [file join $folder logic logic_power.log]
+} -body {
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*no log at*logic_power.log*}
 
 test figures-conversion-no-supply {a table without the supply current fails} -setup {
     set folder [conversion_folder no_supply {omit supply}]
