@@ -1152,6 +1152,51 @@ three wraps, and ``valid`` 10.58 ms after the start. A hand run at tt on the
 revision before the gated first bits, with reltol 2e-4, gave the same N, n
 and s in 414,501 iterations and 62 CPU-minutes.
 
+Where a conversion's CPU time goes, by device
+---------------------------------------------
+
+The fourth recorded attempt on the conversion's cost looked at the cost of an
+iteration rather than the number of points. The conversion deck at tt, as the
+command writes it, over its first 20 µs under ``perf`` (one process, idle
+machine): the kit's ``psp103.osdi`` evaluation took 52 % of the samples, the
+mathematical library's ``pow``, ``log`` and ``exp`` under it another 15 %, and
+the model's Jacobian and right-hand-side loads 7 %; KLU's factor and solve
+took under 5 %. The cost of an iteration is therefore the number of PSP
+devices, at about 11 µs each. ngspice evaluates every OSDI device at every
+iteration; it has no bypass for a device whose terminals did not move.
+
+The deck holds 702 PSP devices (listing of the expanded circuit): 663 in the
+core and 39 in the kit-cell delays beside the logic's bridges. Of the core's,
+529 are the edge counter: the two ripple counters 303 (nine
+``sg13g2_dfrbp_1`` of 34 devices), the parity, ``ahead`` and done-pulse
+flip-flops 101, seven delay cells 56 and the gates 69. The rings hold 70, the
+array 25, the code drivers 20 and the power-on reset 12. The specification
+puts the edge counter on transistors as kit cells, and the smallest kit
+flip-flop with a reset (``sg13g2_dfrbpq_1``, 32 devices) needs an inverter
+for its toggle, so no choice of kit cell shrinks the counter by more than a
+few percent. The counter's upper bits are idle for most iterations, but they
+cost as much as the first bit.
+
+``.option newtrunc`` changed nothing: the first 100 µs at tt took 18,062
+iterations, 4,395 accepted and 1,395 rejected points and gave the same two
+periods (21.288 µs and 25.816 µs) with and without it. With ``chgtol`` at
+1e-14 as well it took fewer points (2,565 accepted) but stopped with
+"timestep too small" at 85.4 µs, naming the photodiode, as the default
+``chgtol`` did before. 18,062 iterations for 100 µs are about 3,800 a sensor
+period, which over the 150 periods of a conversion at tt is the 550,000 of
+the hand runs.
+
+So the 40 CPU-minute budget is missed after four recorded attempts: the
+solver and its settings (backward Euler, then gear order 2, KLU, the stop and
+resume removed), the Schmitt latch's capacitors that let gear order 2 run
+through, the sequencer moved into the logic with the settings chosen against
+a tight run, and this profile. The nine conversion runs of the conversion rows
+(and three more at 0.35 V for ``low_supply``) would take two or three rounds
+of CI's eight cores at 80 to 100 CPU-minutes each, so the conversion rows stand
+in ``signoff/pending`` with their hand-run figures, and the conversion bench
+runs as a make target. The next lever is outside this design: a simulator that
+skips latent devices, or a model evaluation several times cheaper.
+
 The logic's share of the power
 ------------------------------
 

@@ -536,7 +536,8 @@ slow and fast without mismatch (design notes).
        because the delta-sigma frames recover it.
      - Open. A start park at the beginning of every conversion would make
        the stops equal.
-     - back-to-back conversions (not run); listed with ``fine_sweep``
+     - back-to-back conversions (not run); listed as ``back_to_back`` in
+       ``signoff/pending``
    * - W5
      - low
      - At ss, 0.4 V, 0 C a delta-sigma code change reaches the array about
