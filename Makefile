@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIG := signoff/capread.toml
 
-.PHONY: all netlists controller logic_cells test conversion startup startup_rows low_supply reading ratio por signoff clean
+.PHONY: all netlists controller logic_cells test conversion startup startup_rows low_supply fine_sweep reading ratio por signoff clean
 
 all: netlists controller logic_cells
 
@@ -84,6 +84,14 @@ startup_rows: all
 
 low_supply: all
 	signoff sim $(LONG) conversion --corner tt --samples 3 --at vdd=0.35
+
+# Readings across one unit at 0.4 V, typical, and the carries into groups 8 and 16 at the
+# two extreme corners, each a whole conversion
+fine_sweep: all
+	signoff sim $(LONG) conversion --corner tt --samples 0 --at vdd=0.4 \
+		--at cs_value=3.4p,3.45p,3.5p,3.55p,3.6p --out $(BUILD)/signoff/fine_sweep
+	signoff sim $(LONG) conversion --corner slow,fast --samples 0 \
+		--at cs_value=3.0p,4.6p --out $(BUILD)/signoff/carries
 
 # Block benches of the sign-off run, at the typical corner
 ratio reading por: all

@@ -3,10 +3,25 @@
 
 namespace eval decks {}
 
-# Deck text with every .include read in, without its .end. The deck's own supply
-# parameter is left out, because the corner's header sets vdd and a later .param
-# would override it.
-proc decks::expand {path} {
+# Names of the parameters that a corner's header sets
+proc decks::header_parameters {path} {
+    if {![file readable $path]} {
+        error "no header at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $text] {
+        lappend names [string tolower $name]
+    }
+    return [lsort -unique $names]
+}
+
+# Deck text with every .include read in, without its .end. The deck's own values of the
+# parameters that the header sets (vdd, and any swept with --at) are left out, because a
+# later .param would override the header's.
+proc decks::expand {path {skipped {vdd}}} {
     if {![file readable $path]} {
         error "no deck at $path"
     }
@@ -18,11 +33,12 @@ proc decks::expand {path} {
         if {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+        if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> name]
+            && [string tolower $name] in $skipped} {
             continue
         }
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)} $line -> name]} {
-            lappend lines [expand [file normalize [file join [file dirname $path] $name]]]
+            lappend lines [expand [file normalize [file join [file dirname $path] $name]] $skipped]
             continue
         }
         lappend lines $line
@@ -49,7 +65,7 @@ proc decks::run {folder name title deck header netlist {extra {}}} {
     puts $channel ".include $header"
     puts $channel ".include $netlist"
     puts $channel ".include $cells"
-    puts $channel [expand $deck]
+    puts $channel [expand $deck [lsort -unique [concat vdd [header_parameters $header]]]]
     foreach line $extra {
         puts $channel $line
     }

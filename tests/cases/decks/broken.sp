@@ -1,0 +1,3 @@
+* Bench whose include is missing
+.include nowhere.spice
+.end
