@@ -94,3 +94,12 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Schmitt window mismatch between the rings, 30 samples at each corner with the other devices
+# nominal, then each figure's mean, sigma and worst sample
+WINDOW := build/signoff/window.sim.window
+
+.PHONY: window
+window: all
+	signoff sim benches/window.toml window --corner tt,slow,fast --samples 30 -j 2 --out $(WINDOW); \
+	status=$$?; tclsh scripts/window.tcl $(WINDOW)/spec/window && exit $$status
