@@ -1293,3 +1293,174 @@ slow and a 100 ns cap at tt, both with "timestep too small", and chgtol
 1e-15 stopped at fast. chgtol 1e-16 ran through at every corner. The deck also
 raises the sign-off options' 1e12 Ω node shunt to 1e18 Ω, because the shunts
 added 0.64 nA to the meter at the tt operating point.
+
+Schmitt window mismatch between the rings
+-----------------------------------------
+
+Most of a ring's period is the time its loaded node takes to cross the
+Schmitt window, so any difference between the two Schmitt stages' windows
+shows up as a difference between the two periods. The plan allowed this 0.5 %
+of the period at 3 sigma (R2). ``make window`` measures it with the kit's
+mismatch models, 30 samples at each corner with fixed seeds, and then prints
+each figure's mean, sigma, 3 sigma, least and greatest value with the samples
+that gave them.
+
+``benches/window.toml`` runs ``benches/window.tcl`` once for each corner and
+sample. Both rings are built as the sensor ring (``cco`` with 3.5 pF behind
+the 1 kΩ lead and the dummy switches), so mismatch is the only thing that can
+tell them apart. The script adds ``mm_ok=0`` to every MOS instance outside the
+``schmitt`` subcircuit, both in the cells that signoff supplies and in the
+kit's standard cells, so only the two Schmitt stages keep their draws. The
+latch's cap_cmim units keep theirs as well, but in a hand run at tt with every
+MOS device nominal they left a share of only 0.006 %. ``benches/window.sp``
+runs both rings at 0.4, 0.5 and 0.6 V in one ngspice process, so the three
+supplies share one draw. We read each
+threshold as the loaded node's voltage when the Schmitt output crosses half
+the rail, on its second fall (upper) and on the rise after that (lower). These
+are the switching points the ring actually uses, latch delay included, at the
+ring's own slope. The period runs from the second fall to the third, and the
+share is the sensor ring's period over the reference ring's, less one.
+Without mismatch the two rings agree to the last printed digit and the share
+is exactly 0. The bench prints these figures for each supply (suffix
+``_v40``, ``_v50``, ``_v60``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sensor_upper_mv``, ``sensor_lower_mv``, ``reference_upper_mv``, ``reference_lower_mv``
+     - each ring's thresholds
+   * - ``window_difference_mv``
+     - the sensor ring's window less the reference ring's
+   * - ``reference_period_us``
+     - the reference ring's period
+   * - ``share_pct``
+     - 100 (T_sensor / T_reference − 1)
+
+``share_change_pct`` is the largest share less the smallest over the three
+supplies, much as the ratio bench states its change.
+
+The run of ``make window`` on this revision (schematic, seeds 1 to 30 at each
+corner) gave at each corner's own supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds, sensor ring mean (mV)
+     - Window difference sigma, range (mV)
+     - Share mean, sigma, 3 sigma (%)
+     - Least and greatest share (sample)
+   * - tt, 0.5 V, 27 C
+     - 364.7 and 139.8
+     - 2.24, −3.58 to 4.28
+     - 0.025, 1.17, 3.51
+     - −1.95 (11), 2.48 (12)
+   * - slow, ss, 0.4 V, 0 C
+     - 257.4 and 75.6
+     - 1.74, −2.76 to 5.30
+     - 0.165, 1.03, 3.10
+     - −1.57 (18), 2.96 (28)
+   * - fast, ff, 0.6 V, 70 C
+     - 496.0 and 161.6
+     - 2.59, −4.18 to 6.03
+     - −0.045, 1.08, 3.24
+     - −1.87 (11), 2.69 (12)
+
+Each threshold has a sigma of 0.7 to 1.8 mV. At the other supplies the
+share's sigma was 1.35, 1.17 and 1.05 % at tt (0.4, 0.5 and 0.6 V), 1.03,
+0.99 and 0.91 % at slow and 1.51, 1.25 and 1.08 % at fast. The budget is
+therefore missed by six to seven times, 3.1 to 3.5 % at 3 sigma against
+0.5 %. The window difference accounts for 96 to 98 % of the share's variance
+at every corner and supply. Each millivolt of it moves the share by 0.40 to
+0.67 %, which is 1.1 to 1.4 times what a constant slope across the window
+would give. So the ramp does cross the window in most of the period, and it
+slows near the lower threshold, where the discharge stack leaves saturation.
+
+Hand runs of the bench deck at tt without mismatch, each with one device of
+the sensor ring's Schmitt stage shifted by 1 mV (``alter`` of ``delvto``
+after every reset), show which devices set this. We multiply by the kit's
+threshold mismatch, 3.9 mV·µm over √(WL) for NMOS and 2.2 mV·µm for PMOS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (µm)
+     - Threshold sigma (mV)
+     - Share per mV at 0.4, 0.5, 0.6 V (%)
+     - Share sigma at 0.5 V, one ring (%)
+   * - MNL
+     - 0.6/4
+     - 2.52
+     - −0.32, −0.29, −0.26
+     - 0.72
+   * - MNH
+     - 0.3/30
+     - 1.30
+     - 0.32, 0.24, 0.16
+     - 0.31
+   * - MPL
+     - 0.6/10
+     - 0.90
+     - 0.42, 0.30, 0.20
+     - 0.27
+   * - MPH
+     - 16/0.5
+     - 0.78
+     - −0.22, −0.17, −0.13
+     - 0.13
+   * - MLP1
+     - 2/1
+     - 1.56
+     - 0.070, 0.060, 0.039
+     - 0.094
+   * - MLN1
+     - 1/1
+     - 3.9
+     - −0.019, −0.020, −0.019
+     - 0.076
+   * - the other six latch devices
+     - 1/1 and 2/1
+     - 1.56 and 3.9
+     - 0.027 or less
+     - 0.065 together
+
+Summed in quadrature these give 0.85 % for one ring and 1.21 % between two
+rings, against the 1.17 % measured at tt. MNL alone accounts for 72 % of the
+variance. The twelve runs took 213 CPU-seconds of analysis in all.
+
+Meeting 0.5 % at 3 sigma needs 0.118 % a ring, 7.2 times less, and that
+means 52 times the area for every device of the stage at its present W/L
+(MNL, for example, would go from 0.6/4 to 4.3/29 µm). If the area is spread
+where it buys the most, each device's area in proportion to its share per mV
+times its kit coefficient, the minimum is still about 840 µm² in all: MNL
+about 275, MNH 230, MPL 165, MPH 95 and the latch 80 µm². The input devices
+would then hold about 760 µm² of gate, 30 times today's 25 µm². On a ramp from
+0.05 to 0.45 V at tt the Schmitt input now takes 0.17 pF (hand run), so each
+loaded node would gain about 5 pF, more than the sensor itself, and the rings
+would run at less than half their speed. We have not made this change.
+
+The share at a given supply and temperature acts as a gain, and the
+one-point trim removes it because each die is trimmed with its own rings.
+What the trim cannot remove is how the share moves with supply and
+temperature. Over 0.4 to 0.6 V the share changed by 0.33 % on average at tt
+(sigma 0.23 %, greatest 0.89 % in sample 28), 0.34 % at slow (0.24 %,
+greatest 0.94 % in sample 28) and 0.38 % at fast (0.24 %, greatest 0.95 % in
+sample 12). All of this goes straight into ``supply_ratio``, and it is of the
+same size as the spread of that row in the sign-off run with every device
+mismatched (0.075 to 1.41 %). The sensitivities above give 0.35 % a ring
+for the change, mostly from MNH and MPL, the long weak devices whose share per
+mV falls most with the supply. The change with temperature has not been
+measured.
+
+A tight run of tt sample 1 (reltol 1e-5, vntol 1e-6, step cap near 1/2000 of
+the period) gave shares of 1.358, 1.286 and 1.324 % at the three supplies,
+against 1.395, 1.354 and 1.349 % with the bench's settings (those of the ratio
+bench). The figures are therefore good to about 0.07 % of share and 0.03 % of
+its change. Each sample drives two rings of 40 PSP devices through three
+runs, which took 22,100 to 22,900 iterations on average and 31.4 CPU-seconds
+of analysis at tt, 24.2 at slow and 23.7 at fast. None needed a longer rerun.
+The whole target took 2,378 CPU-seconds of analysis, and 21.5 minutes on two
+cores of a shared machine.

@@ -1,4 +1,4 @@
-# Schmitt window bench: netlists with mismatch kept in chosen cells only, its figures and their statistics
+# Schmitt window bench: netlists with mismatch in chosen cells alone, the figures and their statistics
 
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
