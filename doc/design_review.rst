@@ -597,7 +597,9 @@ SIGNOFF OPEN, exit 0.
    * - ``conversion`` (make target)
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
-     - 658, and 55 in the probe's own run
+     - 702 (663 in the core, 529 of them the edge counter, and 39 in the
+       logic's kit-cell delays), 55 in the probe's own run and 1,984 in the
+       logic's power run
      - at tt 99.6 minutes on this revision (550,550 iterations, 133,770
        accepted and 43,020 rejected points) with up to twenty other
        processes for part of the run, and 80.8 minutes (550,970 iterations)
@@ -611,6 +613,17 @@ SIGNOFF OPEN, exit 0.
      - 658
      - not run on this revision; one conversion after the ramp, so about a
        conversion's cost
+   * - ``logic_power`` (run by the conversion command)
+     - power (the logic's share)
+     - one after each conversion
+     - 1,984 in 157 kit cells
+     - 33 minutes at tt (76,836 iterations on an earlier version of the
+       logic) with about sixteen other runs on the machine
+   * - ``window`` (make target)
+     - none (``mismatch_window``)
+     - 3 × 30
+     - about 140
+     - 24 to 31 s a sample, 22,100 to 22,900 iterations
    * - ``sign_timing`` (hand run)
      - none (S2)
      - 1 at ss, 0.4 V, 0 C
