@@ -622,7 +622,7 @@ SIGNOFF OPEN, exit 0.
    * - ``window`` (make target)
      - none (``mismatch_window``)
      - 3 × 30
-     - about 140
+     - 80 (two rings of 40)
      - 24 to 31 s a sample, 22,100 to 22,900 iterations
    * - ``sign_timing`` (hand run)
      - none (S2)
