@@ -94,3 +94,24 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Block benches once at each crossing of the specification's ranges, schematic, no mismatch.
+# Each run is its own signoff sim, two at a time, so that its CPU time is printed beside it.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_hot_low ss_hot_high ff_cold_low ff_cold_high \
+	ss_passives_bcs ff_passives_wcs
+por_CROSSINGS := $(CROSSING_CORNERS)
+reading_CROSSINGS := $(CROSSING_CORNERS)
+# the ratio bench sets the rail to 0.4, 0.5 and 0.6 V itself, so process and temperature cross
+ratio_CROSSINGS := ss_hot_low ff_cold_high ss_passives_bcs ff_passives_wcs
+
+.PHONY: crossings crossings_ratio crossings_por crossings_reading
+.NOTPARALLEL: crossings
+crossings: crossings_ratio crossings_por crossings_reading
+
+# A failed run is a result to record, so the other benches still run
+crossings_ratio crossings_por crossings_reading: all
+	-printf '%s\n' $($(@:crossings_%=%)_CROSSINGS) | xargs -P 2 -I @ \
+		time -f '$(@:crossings_%=%) @: %U s user, %S s system' \
+		signoff sim $(CROSSINGS) $(@:crossings_%=%) --corner @ --samples 0 \
+		--out $(BUILD)/signoff/crossings/$(@:crossings_%=%)/@
