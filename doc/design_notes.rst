@@ -1293,3 +1293,280 @@ slow and a 100 ns cap at tt, both with "timestep too small", and chgtol
 1e-15 stopped at fast. chgtol 1e-16 ran through at every corner. The deck also
 raises the sign-off options' 1e12 Ω node shunt to 1e18 Ω, because the shunts
 added 0.64 nA to the meter at the tt operating point.
+
+Block benches at the crossings of the ranges
+--------------------------------------------
+
+The sign-off corners pair each MOS corner with one end of the supply and
+temperature ranges, and with the resistor and capacitor corners that move the
+same way. The crossings pair them the other way. ``benches/crossings.toml``
+adds them as eight corners beside the locked ones, and ``make crossings`` runs
+the three block benches there with ``signoff sim``, once a corner without
+mismatch, two runs at a time. A ``signoff run`` would hold the locked rows at
+tt, slow and fast only, so the figures below are compared with the
+specification's limits by hand. The readout has no HBT, and its corner
+follows the MOS corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``ss_cold_high``
+     - ss
+     - 0.6 V
+     - 0 C
+     - wcs
+   * - ``ff_hot_low``
+     - ff
+     - 0.4 V
+     - 70 C
+     - bcs
+   * - ``ss_hot_low``
+     - ss
+     - 0.4 V
+     - 70 C
+     - wcs
+   * - ``ss_hot_high``
+     - ss
+     - 0.6 V
+     - 70 C
+     - wcs
+   * - ``ff_cold_low``
+     - ff
+     - 0.4 V
+     - 0 C
+     - bcs
+   * - ``ff_cold_high``
+     - ff
+     - 0.6 V
+     - 0 C
+     - bcs
+   * - ``ss_passives_bcs``
+     - ss
+     - 0.4 V
+     - 0 C
+     - bcs
+   * - ``ff_passives_wcs``
+     - ff
+     - 0.6 V
+     - 70 C
+     - wcs
+
+The ratio bench sets the rail to 0.4, 0.5 and 0.6 V itself at the corner's
+process and temperature, so for that bench only process and temperature
+cross. It ran at ss and 70 C (``ss_hot_low``), at ff and 0 C
+(``ff_cold_high``) and at the two passive crossings. At ss and 0 C, or ff and
+70 C, it would repeat the sign-off slow and fast runs.
+
+Results
+~~~~~~~
+
+The figures come from ``make crossings`` on this revision, schematic, on a
+machine with a load average of 12 to 18 on 8 cores. The CPU time is the
+user and system time of each ``signoff sim`` process from ``time``. The
+reading bench's own ``cpu_minutes`` is not used, because it adds ngspice's
+``Total analysis time``, which is elapsed time (on a small RC deck, 5.42 s of
+analysis time against 3.14 s of user and system time). It ran 18 to 128 %
+above the CPU time in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ratio.change_pct`` (at most 2 %)
+     - ``por.release_v`` (0.20 to 0.37 V)
+     - ``reading.error_pct`` (at most 5 %)
+     - CPU time of ratio, por and reading
+   * - ``ss_cold_high``
+     - slow's run
+     - 0.318 V, pass
+     - 3.05 %, pass
+     - none, 48 s, 279 s
+   * - ``ff_hot_low``
+     - fast's run
+     - 0.247 V, pass
+     - 4.99 %, pass
+     - none, 51 s, 240 s
+   * - ``ss_hot_low``
+     - 0.293 %, pass
+     - 0.280 V, pass
+     - 2.64 %, pass
+     - 265 s, 42 s, 185 s
+   * - ``ss_hot_high``
+     - ``ss_hot_low``'s run
+     - 0.275 V, pass
+     - 2.62 %, pass
+     - none, 46 s, 231 s
+   * - ``ff_cold_low``
+     - ``ff_cold_high``'s run
+     - 0.279 V, pass
+     - 1.81 %, pass
+     - none, 46 s, 290 s
+   * - ``ff_cold_high``
+     - 0.499 %, pass
+     - 0.281 V, pass
+     - 2.15 %, pass
+     - 350 s, 46 s, 340 s
+   * - ``ss_passives_bcs``
+     - 1.316 %, pass
+     - 0.303 V, pass
+     - 1.92 %, pass
+     - 333 s, 42 s, 261 s
+   * - ``ff_passives_wcs``
+     - 0.136 %, pass
+     - 0.249 V, pass
+     - 5.88 %, miss
+     - 355 s, 45 s, 280 s
+
+The twenty runs took 63 CPU-minutes in all. Every run finished and every
+figure came out. For comparison, ``signoff sim`` of the power-on reset bench
+at the sign-off corners on the same revision released at 0.291 V at tt,
+0.306 V at slow and 0.249 V at fast (136 s for the three). The release sits
+highest at ss and 0 C, and the faster ramp to 0.6 V raises it by 12 mV over
+slow's, to 0.318 V, with 127 mV of hysteresis against 97 mV at slow.
+
+The period ratios at 3.5 pF and code 10 on the three rails were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.4 V
+     - 0.5 V
+     - 0.6 V
+   * - ``ss_hot_low``
+     - 0.96153
+     - 0.96435
+     - 0.96366
+   * - ``ff_cold_high``
+     - 1.11757
+     - 1.11251
+     - 1.11203
+   * - ``ss_passives_bcs``
+     - 1.11464
+     - 1.10426
+     - 1.10016
+   * - ``ff_passives_wcs``
+     - 0.97424
+     - 0.97293
+     - 0.97292
+
+The ratio at ss with bcs passives moves most. Its capacitors are at their
+smallest, so at code 10 the reference ring runs about a tenth faster than the
+sensor ring, and the rings run at the slowest MOS corner. This
+crossing has 0.68 % left to the limit without mismatch. In the sign-off run
+the worst of 24 mismatch samples lay about 1 % above the figure without
+mismatch, so this crossing is the one to run with the row's eight samples.
+
+The readings behind the error figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - 2.0 pF reads
+     - 5.0 pF reads
+     - Error without quantisation
+   * - ``ss_cold_high``
+     - 16.214 units
+     - 1.9810 pF
+     - 5.0000 pF
+     - 0.95 %
+   * - ``ff_hot_low``
+     - 19.721 units
+     - 2.0643 pF
+     - 5.0180 pF
+     - 3.21 %
+   * - ``ss_hot_low``
+     - 16.214 units
+     - 1.9892 pF
+     - 4.9876 pF
+     - 0.54 %
+   * - ``ss_hot_high``
+     - 16.214 units
+     - 1.9896 pF
+     - 4.9829 pF
+     - 0.52 %
+   * - ``ff_cold_low``
+     - 19.721 units
+     - 2.0011 pF
+     - 5.0048 pF
+     - 0.10 %
+   * - ``ff_cold_high``
+     - 19.721 units
+     - 1.9916 pF
+     - 4.9756 pF
+     - 0.49 %
+   * - ``ss_passives_bcs``
+     - 19.751 units
+     - 1.9962 pF
+     - 5.0003 pF
+     - 0.19 %
+   * - ``ff_passives_wcs``
+     - 16.191 units
+     - 2.0742 pF
+     - 5.0252 pF
+     - 3.71 %
+
+The reading at ff and 70 C with wcs passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The miss is the 2.0 pF reading, 3.7 % high. Its balance is 2.595,
+against 2.217 at ss, 0.6 V, 70 C with the same passives and nearly the same
+trim (16.214 units). Only the MOS corner differs between the two. At 70 C on
+ff the same reading is 3.2 % high at 0.4 V with bcs passives, which passes
+by 0.01 %, while at 0 C on ff it is within 0.5 %. The sign-off fast corner
+reads 3.48 % high there without mismatch, as described under "Reading error
+from ring periods".
+
+Hand runs of the bench's deck at this corner, Cs 2.0 pF and codes 2 and 3,
+show the cause. The bench starts every off group's bottom plate 0.38 of the
+rail above the loaded node's 0 V start. That is where a park leaves a plate
+only if the node's swing tops out at 0.62 of the rail. In this corner's ratio
+run the reference node tops out at 0.517 V at code 3 and 0.498 V at code 10
+(0.86 and 0.83 of the rail), and in the other three ratio runs above at 0.65
+to 0.83 of the rail. Each off plate therefore starts 0.13 to 0.15 V higher
+than a park would leave it, and it peaks at 0.736 V on the 0.6 V rail. Above
+the rail the plate's PMOS switch, whose gate is at the rail, conducts toward
+its grounded middle node, and its junction to the well is forward biased.
+The plate loses charge at the top of each swing and drifts down over tens of
+cycles. In 30 cycles the plate's peak
+fell to 0.678 V and the reference period at code 2 grew from 10.960 µs, the
+cycle that the bench measures, to 11.337 µs, while the sensor held at
+11.525 µs. We take the short early periods to come from the plate current,
+which adds to the pull-down of the reference node, whose NMOS side sets the
+period.
+
+The same two runs with every off plate started where a park at the top of
+the swing leaves it (0.08 V at the node's 0 V start) kept the plate's peak at
+the rail (0.602 V) and the reference periods steady from the second cycle,
+11.404 µs at code 2 and 12.339 µs at code 3, within 0.02 % over 15 cycles.
+The 2.0 pF case then balances at 2.128 instead of 2.595, which reads
+1.973 pF with the bench's trim, 1.3 % low without quantisation. The trim and
+the 5.0 pF case were not rerun that way, so there is no error figure for the
+corner yet. Each hand run took 6 to 14 minutes of ngspice's analysis time,
+which is elapsed time, and its CPU time was not recorded.
+
+So the miss comes from the bench's starting state rather than from the
+circuit. The
+drift described under "Reading error from ring periods" starts from the same
+state. The fix to try is in the bench: start each off plate at the rail less
+the reference node's top of swing at the case's own corner and supply, taken
+from a first run of the case or from a short run that parks the ring at its
+counted edge. The ratio bench starts its plates the same way. Once that is in,
+the reading at fast and at this crossing has to be run again, and the plates'
+leakage at the top of the swing in a real park (``park_leakage``) still
+stands.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+The crossings ran without mismatch and on the schematic only. The whole
+circuit (conversion, startup and the edge counter) did not run at any
+crossing. The ratio bench's five load cases ran at each corner's own supply
+only.
