@@ -64,6 +64,7 @@ if {[catch {
             error $stop
         }
         file rename -force $log [file join $folder $mode $mode.stopped.log]
+        file rename -force [file join $folder $mode $mode.cpu] [file join $folder $mode $mode.stopped.cpu]
         set cap [format %.3g [expr {$cap / 2}]]
         incr retries
     }
@@ -80,7 +81,7 @@ if {[catch {
 puts $figures
 puts "step_cap_ns = [format %.2f [expr {$cap * 1e9}]]"
 puts "retries = $retries"
-set stopped [file join $folder $mode $mode.stopped.log]
-if {$retries && ![catch {readout::analysis_seconds $stopped} seconds]} {
+set stopped [file join $folder $mode $mode.stopped.cpu]
+if {$retries && ![catch {readout::cpu_seconds $stopped} seconds]} {
     puts "stopped_cpu_minutes = [format %.2f [expr {$seconds / 60.0}]]"
 }

@@ -49,14 +49,14 @@ if {[catch {
     set log [file join $folder window.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set failed [catch {decks::timed_ngspice $deck $log [file join $folder window.cpu]} message]
     cd $here
     if {$failed} {
         error "ngspice failed: $message"
     }
     readout::check_log $log
     set figures [window::figures $log]
-    set seconds [readout::analysis_seconds $log]
+    set seconds [readout::cpu_seconds [file join $folder window.cpu]]
     set effort [readout::effort $log]
 } message]} {
     fail $message

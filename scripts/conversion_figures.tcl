@@ -26,7 +26,8 @@ if {[catch {
     set log [file join $folder conversion conversion.log]
     set sensor [expr {[readout::logged $log sensor_pf] * 1e-12}]
     set effort [readout::effort $log]
-    set seconds [readout::analysis_seconds $log]
+    set seconds [readout::cpu_seconds [file join $folder conversion conversion.cpu]]
+    set elapsed [readout::analysis_seconds $log]
     set table [readout::load_table [file join $folder conversion conversion.dat]]
 
     # first conversion after the start park
@@ -64,7 +65,7 @@ if {[catch {
     set leakage [expr {[readout::logged $logic_log logic_leakage_nw] * 1e-9}]
     set energy [expr {[readout::logged $logic_log logic_energy_pj] * 1e-12}]
     set logic_power [expr {$leakage + $energy / ($to - $from)}]
-    set logic_seconds [readout::analysis_seconds $logic_log]
+    set logic_seconds [readout::cpu_seconds [file join $folder logic logic_power.cpu]]
 } message]} {
     fail $message
 }
@@ -88,4 +89,5 @@ puts [format "iterations = %d" [dict get $effort iterations]]
 puts [format "accepted_points = %d" [dict get $effort accepted]]
 puts [format "rejected_points = %d" [dict get $effort rejected]]
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+puts [format "elapsed_minutes = %.2f" [expr {$elapsed / 60.0}]]
 puts [format "logic_cpu_minutes = %.2f" [expr {$logic_seconds / 60.0}]]

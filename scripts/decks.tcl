@@ -46,9 +46,16 @@ proc decks::expand {path {skipped {vdd}}} {
     return [join $lines "\n"]
 }
 
+# Runs ngspice on PATH into LOG and writes its user and system CPU seconds into TIMING.
+# ngspice's own analysis time is wall-clock time, which a loaded machine inflates.
+proc decks::timed_ngspice {path log timing} {
+    exec bash -c {TIMEFORMAT='%3U %3S'; { time ngspice -b "$0" > "$1" 2>&1; } 2> "$2"} $path $log $timing
+}
+
 # Writes TITLE, the header and netlist, the kit's standard cells, the expanded deck and
-# any extra lines into FOLDER/NAME.sp, runs ngspice there and returns the log's path. A
-# run that ngspice ends in error, or whose log shows a failed analysis, is an error.
+# any extra lines into FOLDER/NAME.sp, runs ngspice there and returns the log's path, with
+# the CPU time in FOLDER/NAME.cpu. A run that ngspice ends in error, or whose log shows a
+# failed analysis, is an error.
 proc decks::run {folder name title deck header netlist {extra {}}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -75,7 +82,7 @@ proc decks::run {folder name title deck header netlist {extra {}}} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path >& $log} message]
+    set failed [catch {timed_ngspice $path $log [file join $folder $name.cpu]} message]
     cd $here
     if {$failed} {
         error "ngspice failed in $name: $message"

@@ -285,7 +285,23 @@ proc readout::reference_load {empty full dummy slope} {
     return [list [expr {$empty - $dummy}] [expr {($full - $empty) / 31.0}]]
 }
 
-# CPU seconds of the analyses, from rusage's line in an ngspice log
+# User and system CPU seconds of one run, from the timing file that decks::run writes
+proc readout::cpu_seconds {path} {
+    if {![file readable $path]} {
+        error "no CPU time at $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {[llength $text] != 2 || ![string is double -strict [lindex $text 0]]
+        || ![string is double -strict [lindex $text 1]]} {
+        error "$path holds '$text', not user and system seconds"
+    }
+    return [expr {[lindex $text 0] + [lindex $text 1]}]
+}
+
+# Seconds of the analyses from rusage's line in an ngspice log. ngspice times them by the
+# wall clock, so on a loaded machine this exceeds the CPU time.
 proc readout::analysis_seconds {path} {
     if {![file readable $path]} {
         error "no log at $path"

@@ -22,6 +22,8 @@ proc conversion_folder {name changes {probe figures_probe.log} {logic figures_lo
     file mkdir [file join $folder probe] [file join $folder conversion] [file join $folder logic]
     file copy -force [file join $cases $probe] [file join $folder probe probe.log]
     file copy -force [file join $cases $logic] [file join $folder logic logic_power.log]
+    file copy -force [file join $cases figures_logic_power.cpu] [file join $folder logic logic_power.cpu]
+    file copy -force [file join $cases figures_conversion.cpu] [file join $folder conversion conversion.cpu]
     file copy -force [file join $cases figures_conversion.log] [file join $folder conversion conversion.log]
     write_text [file join $folder conversion conversion.dat] [conversion_table $changes]
     return $folder
@@ -34,6 +36,7 @@ proc startup_folder {name changes} {
     set folder [makeDirectory figures_$name]
     file mkdir [file join $folder startup]
     file copy -force [file join $cases figures_startup.log] [file join $folder startup startup.log]
+    file copy -force [file join $cases figures_startup.cpu] [file join $folder startup startup.cpu]
     write_text [file join $folder startup startup.dat] \
         [conversion_table [dict merge {rings 1 rail 0.4 ramp 1000 held 600} $changes]]
     return $folder
@@ -84,9 +87,9 @@ test figures-conversion-known {fields, reading, error, power and cost of a known
     figures [run_script conversion_figures.tcl $folder] {
         fixed_pf unit_ff n_sar n_ds s_ds reading_pf error_pct signed_error_pct
         readout_power_nw logic_power_nw power_nw conversion_us iterations accepted_points
-        rejected_points cpu_minutes logic_cpu_minutes
+        rejected_points cpu_minutes elapsed_minutes logic_cpu_minutes
     }
-} -result {1.42000 200.000 10 2 1 3.54500 1.2857 1.2857 100.000 5.000 105.000 3734.80 738509 281904 20513 180.90 35.00}
+} -result {1.42000 200.000 10 2 1 3.54500 1.2857 1.2857 100.000 5.000 105.000 3734.80 738509 281904 20513 100.00 180.90 35.00}
 
 test figures-conversion-low {a reading below the truth has a negative signed error} -setup {
     set folder [conversion_folder low {fields {9 0 0}}]
@@ -139,6 +142,13 @@ test figures-conversion-no-logic {a folder without the logic's run fails} -setup
     run_script conversion_figures.tcl $folder
 } -returnCodes error -match glob -result {*no log at*logic_power.log*}
 
+test figures-conversion-no-cpu {a run without its CPU time fails} -setup {
+    set folder [conversion_folder no_cpu {}]
+    file delete [file join $folder conversion conversion.cpu]
+} -body {
+    run_script conversion_figures.tcl $folder
+} -returnCodes error -match glob -result {*no CPU time at*conversion.cpu*}
+
 test figures-conversion-no-supply {a table without the supply current fails} -setup {
     set folder [conversion_folder no_supply {omit supply}]
 } -body {
@@ -162,9 +172,9 @@ test figures-startup-clean {every edge and a first reading within a quarter unit
 } -body {
     figures [run_script startup_figures.tcl $folder] {
         conversions_to_valid continuous_units conversion_units difference_units edge_errors
-        frames_judged iterations accepted_points rejected_points cpu_minutes
+        frames_judged iterations accepted_points rejected_points cpu_minutes elapsed_minutes
     }
-} -result {1 10.3000 10.3750 0.0750 0 9 864377 327450 23556 210.50}
+} -result {1 10.3000 10.3750 0.0750 0 9 864377 327450 23556 50.50 210.50}
 
 test figures-startup-near-below {a first reading 0.125 unit below the continuous one is valid} -setup {
     set folder [startup_folder near_below {sensor 257 bend {11 4} delta_sigma {10 11 10 11} fields {10 1 1}}]

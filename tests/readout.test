@@ -173,6 +173,22 @@ test analysis-seconds-absent {a log without rusage fails} -body {
     readout::analysis_seconds [file join $cases garbled_table.dat]
 } -returnCodes error -match glob -result {*has no analysis time}
 
+test cpu-seconds {user and system seconds add up} -body {
+    readout::cpu_seconds [file join $cases figures_startup.cpu]
+} -result 3030.0
+
+test cpu-seconds-short {a timing file with one number fails} -body {
+    readout::cpu_seconds [file join $cases cpu_short.cpu]
+} -returnCodes error -match glob -result {*holds '123.4', not user and system seconds}
+
+test cpu-seconds-garbled {a timing file with a word fails} -body {
+    readout::cpu_seconds [file join $cases cpu_garbled.cpu]
+} -returnCodes error -match glob -result {*holds '12.5 x', not user and system seconds}
+
+test cpu-seconds-absent {a missing timing file fails} -body {
+    readout::cpu_seconds [file join $cases none.cpu]
+} -returnCodes error -match glob -result {no CPU time at *none.cpu}
+
 test check-log-clean {a log with figures only passes} -body {
     readout::check_log [file join $cases figures.log]
 } -result {}
