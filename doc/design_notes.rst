@@ -1197,6 +1197,26 @@ in ``signoff/pending`` with their hand-run figures, and the conversion bench
 runs as a make target. The next lever is outside this design: a simulator that
 skips latent devices, or a model evaluation several times cheaper.
 
+ngspice's analysis time is wall-clock time
+------------------------------------------
+
+The "Total analysis time" that ``rusage`` prints is taken from the wall
+clock. On a small RC deck on the loaded machine it read 308 s where
+``time`` gave 112 s of user and 21 s of system time, and in the crossing runs
+it read 18 to 128 % above the CPU time. Idle, the two agree: the first
+100 µs of the conversion deck with four runs on the machine took 153 s of
+analysis time and 155 s of user time. Every conversion, startup and reading
+figure that these notes and the run table give as CPU time before this
+revision is that analysis time, so on a shared machine it overstates the CPU
+time, by up to about half for the hand runs made with twelve to twenty
+processes on the eight cores.
+
+The command benches now run ngspice under bash's ``time`` and print the
+user and system time as ``cpu_minutes`` (``elapsed_minutes`` keeps the
+analysis time). A conversion's true cost still misses the 40-minute budget:
+550,550 iterations at the 7.6 to 8.6 ms an iteration measured by ``time``
+on an idle machine and with four runs are 70 to 79 CPU-minutes at tt.
+
 The logic's share of the power
 ------------------------------
 

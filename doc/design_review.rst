@@ -559,7 +559,10 @@ Run table
 
 CPU times were measured on this project's machine with one thread per
 ngspice process, while other runs shared the machine; each figure says how
-many. ``signoff run`` runs eight processes at a time on the eight cores, so a
+many. The conversion, startup, reading and window figures before this
+revision are ngspice's analysis time, which is wall-clock time and exceeds
+the CPU time on a loaded machine (design notes); the benches now print the
+CPU time from bash's ``time``. ``signoff run`` runs eight processes at a time on the eight cores, so a
 bench with more runs than that needs more than one round. Earlier revisions'
 sign-off runs (before the reading bench joined them) took 17.7 to 50.3 minutes
 on a clean clone, depending on what shared the machine. On this revision
