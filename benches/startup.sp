@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 save v(core) i(vmeter) done valid valid_late n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds
 + code4 code3 code2 code1 code0 xcore.clk_s xcore.clk_r xcore.run_s xcore.run_r
-+ xcore.xsensor.nc xcore.xreference.nc
++ xcore.xsensor.nc xcore.xreference.nc vdd_ok
 
 let level = 0.3 * vdd_corner
 let cap = step_cap
@@ -57,7 +57,7 @@ let run_r = v(xcore.run_r)
 let ring_s = v(xcore.xsensor.nc)
 let ring_r = v(xcore.xreference.nc)
 wrdata startup.dat vdd supply clk_s clk_r run_s run_r ring_s ring_r code4 code3 code2 code1 code0
-+ done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds
++ vdd_ok done valid n_sar4 n_sar3 n_sar2 n_sar1 n_sar0 n_ds2 n_ds1 n_ds0 s_ds
 rusage all
 .endc
 

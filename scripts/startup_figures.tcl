@@ -21,7 +21,18 @@ if {[catch {
     set elapsed [readout::analysis_seconds $log]
     set table [readout::load_table [file join $folder startup startup.dat]]
 
-    set dones [readout::edges $table done rise]
+    # On the ramp the done buffers follow the rail before the reset releases, so only
+    # dones after vdd_ok mark frames.
+    set ready [lindex [readout::edges $table vdd_ok rise] 0]
+    if {$ready eq {}} {
+        error "vdd_ok never rises"
+    }
+    set dones {}
+    foreach t [readout::edges $table done rise] {
+        if {$t > $ready} {
+            lappend dones $t
+        }
+    }
     set releases [readout::edges $table run_r rise]
     set valids [readout::edges $table valid rise]
     set sensor_edges [readout::edges $table ring_s rise]

@@ -236,6 +236,18 @@ test figures-startup-stalled {a sequencer that never raises done misses all nine
 } -result {0 288 2}
 
 # startup: broken runs
+test figures-startup-early-done {a done on the ramp before vdd_ok marks no frame} -setup {
+    set folder [startup_folder early_done {early_done {300 320}}]
+} -body {
+    figures [run_script startup_figures.tcl $folder] {conversions_to_valid edge_errors frames_judged}
+} -result {1 0 9}
+
+test figures-startup-no-vdd-ok {a table without vdd_ok fails} -setup {
+    set folder [startup_folder no_vdd_ok {omit vdd_ok}]
+} -body {
+    run_script startup_figures.tcl $folder
+} -returnCodes error -match glob -result {*has no column 'vdd_ok'*}
+
 test figures-startup-no-ring {a table without ring_r fails} -setup {
     set folder [startup_folder no_ring {omit ring_r}]
 } -body {

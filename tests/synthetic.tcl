@@ -8,14 +8,15 @@ set plan {
     sar {16 8 12 10 11} delta_sigma {11 10 11 10} fields {10 2 0}
     omit {}
     rail 0.5 ramp 0 current -2e-7 idle_current {}
-    rings 0 ring_advance 2 ring_gaps {} frozen {} held 0
+    rings 0 ring_advance 2 ring_gaps {} frozen {} held 0 early_done {}
 }
 
 # idle_current, when set, is drawn outside the window from the first done to
 # valid. A ring gap {ring release edge} leaves the edge-th rising edge after a
 # release out of ring_s or ring_r: releases 1 to 5 start the SAR frames and 6
 # the delta-sigma frames. held above 0 starts both runs low and raises them at
-# that tick, as when the logic wakes on the ramp.
+# that tick, as when the logic wakes on the ramp. vdd_ok rises at tick 2000, and
+# early_done {from to} puts a done pulse on the ramp before it.
 
 proc reference_period {settings code} {
     set extra 0
@@ -202,7 +203,13 @@ proc conversion_table {changes} {
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend signals code$bit [expr {(31 >> $bit) & 1}] [bit_events [dict get $events code] $bit]
     }
-    lappend signals done 0 [dict get $events done] valid 0 [dict get $events valid]
+    set done_events [dict get $events done]
+    if {$early_done ne {}} {
+        lassign $early_done from to
+        set done_events [linsert $done_events 0 [list $from 1] [list $to 0]]
+    }
+    lappend signals vdd_ok 0 [list [list $ready 1]]
+    lappend signals done 0 $done_events valid 0 [dict get $events valid]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend signals n_sar$bit 0 [bit_events [list [list $fields_at $n_sar]] $bit]
     }
