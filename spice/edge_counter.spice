@@ -38,7 +38,10 @@ xtick_clear tick_clear_n tick_late reset_n vdd vss sg13g2_nor2b_1
 * Five delay cells give about 1.7 us at ss, 0.4 V, 0 C, against about 1.5 us for the controller,
 * the code buffers and the array switches to settle there; at tt the chain is about 25 ns.
 xpark park reference_stopped sensor_stopped vdd vss sg13g2_and2_1
-xframe_end frame_end park tick vdd vss sg13g2_or2_1
+* The done pulse passes only while hold is high. On the supply ramp the pulse flip-flop
+* can come out set at a rail where its reset barely acts, and at ss, 0.4 V, 0 C it then
+* raised done after vdd_ok, so the controller counted a frame that never ran.
+xframe_end frame_end tick hold park vdd vss sg13g2_a21o_1
 xdone1 done1 frame_end vdd vss sg13g2_buf_1
 xdone done done1 vdd vss sg13g2_buf_1
 xpark_delay1 park_d1 park vdd vss sg13g2_dlygate4sd3_1
