@@ -1217,6 +1217,47 @@ analysis time). A conversion's true cost still misses the 40-minute budget:
 550,550 iterations at the 7.6 to 8.6 ms an iteration measured by ``time``
 on an idle machine and with four runs are 70 to 79 CPU-minutes at tt.
 
+The first conversion after the ramp
+-----------------------------------
+
+``make startup_rows`` ran the startup bench at every corner with three
+mismatch samples, at 0.4 V after a 100 µs ramp (revision f5b1db5,
+schematic). At tt and fast all six first conversions were valid, within
+−0.093 to +0.094 unit of the continuous reading of their own rings. At slow
+sample 3 was valid (−0.109 unit), but samples 1 and 2 read N = 16 where their
+rings gave about 9 units.
+
+Saving the counter's inner nodes over the first 200 µs of slow sample 1 showed
+the cause. On the ramp the done pulse flip-flop comes out part set, and at
+about 0.3 V, ss, 0 C its reset barely acts, so ``frame_end`` sat at about
+0.8 of the rail until the flip-flop's own clearing path pulled it down after
+the reset let go. The done buffers turned that into a full pulse at 88 µs,
+11 µs after vdd_ok, and the controller took it as the start park's done. It
+set code 10000 there, took the real start park's done at 118 µs as the end
+of the first SAR frame, and every later decision was one frame late.
+
+The pulse is only meant for delta-sigma wraps, where hold is high, so the OR
+of the park and the pulse is now a kit ``sg13g2_a21o_1`` that passes the
+pulse only while hold is high. The controller holds hold low until its first
+delta-sigma frame. The same 450 µs stretch of slow sample 1 with this change
+gave one done, at 293.7 µs, when both rings had frozen, and the reference's
+first counted edge after the reset at 91 µs did not count, because the
+counter's clear had not reached the rail yet; the ring froze at its next one.
+Whole startup runs of slow samples 1 and 2 on this revision were started at
+this stop.
+
+Sample 2 had first stopped with "timestep too small" at 430 µs, at a Schmitt
+flip with the 169 ns cap. The command now runs such a run once more with half
+the cap, and that run finished (N = 16, the same fault). Every frame of the
+nine runs, counted from the waveforms, held 16 edges of each judged ring.
+The bench's own count printed 29 errors for tt sample 1 because it took a
+done on the ramp, before vdd_ok, as the start park; the figures now start at
+vdd_ok, which the startup table carries.
+
+``make low_supply`` ran three mismatch samples at tt and 0.35 V on the same
+revision: N = 10, n = 3, the reading 0.66 to 2.06 % above Cs (limit 5 %,
+stretch row), about 127 minutes of analysis time each.
+
 The logic's share of the power
 ------------------------------
 
