@@ -554,6 +554,56 @@ slow and fast without mismatch (design notes).
        clear at every restart.
      - ``tests`` do not cover it; whole conversions
 
+Findings of the startup, window and crossing runs
+-------------------------------------------------
+
+These came from runs, not from a reviewer: the startup bench at every corner
+and sample, the window bench and the crossing runs (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - X1
+     - high
+     - On the 100 µs ramp at slow the done pulse flip-flop came out part set
+       and its reset barely acted at about 0.3 V, so done rose 11 µs after
+       vdd_ok. The controller took it as the start park's done and the first
+       conversion read N = 16 for about 9 units (samples 1 and 2 of 3).
+     - Fixed in the circuit. The pulse passes a kit AND-OR with hold, which
+       stays low until the first delta-sigma frame. A 450 µs stretch of slow
+       sample 1 then gave one done, after both rings froze.
+     - ``make startup_rows``; whole runs of the fixed circuit started, not
+       finished at this stop
+   * - X2
+     - medium
+     - The Schmitt stages alone move the period ratio by 3.1 to 3.5 % at
+       3 sigma against the plan's 0.5 % (R2). The trim removes it at one
+       supply and temperature; its change over 0.4 to 0.6 V (worst 0.95 % of
+       90 samples) stays in supply_ratio.
+     - Open, listed as ``mismatch_window``. Meeting 0.5 % would take about 52
+       times each Schmitt device's area and about 5 pF more on each node.
+     - ``make window``; ``supply_ratio`` with 8 samples a corner
+   * - X3
+     - medium
+     - The reading bench starts the off plates 0.38 of the rail above the
+       node, which matches a park only for a swing up to 0.62 of the rail. At
+       ff, 70 C the plates start high, leak and drift, and the reading misses
+       (5.88 % at ff, 0.6 V, 70 C with wcs passives; 5.44 and 5.52 % at fast).
+     - Open, listed as ``crossing_reading`` and under ``reading_error``.
+     - ``make crossings``; ``reading`` at fast
+   * - X4
+     - low
+     - The CPU times of the command benches were ngspice's analysis time, a
+       wall-clock time, 18 to 128 % above the CPU time on a loaded machine.
+     - Fixed. The benches time ngspice with bash's ``time`` and print both.
+     - ``tests`` (figures, readout)
+
 Run table
 ---------
 
