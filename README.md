@@ -40,22 +40,24 @@ the same source.
 Every block exists on transistors. The ratio, reading and power-on reset
 benches run in the sign-off run, where the main figure, the ratio's change
 over the supply, is met at every corner with mismatch on the schematic.
-Whole conversions finish at every corner in hand runs, but one costs 80 to 100
-CPU-minutes with the machine shared, and the nine runs of the conversion
+Whole conversions finish at every corner in hand runs, but one takes about
+550,000 Newton iterations, 70 to 79 CPU-minutes at tt, three quarters of it
+in the PSP evaluation of 702 devices, and the nine runs of the conversion
 rows need two rounds of CI's eight cores, which would take longer than CI's
-two hours. The conversion rows therefore stay outside the sign-off run as make
-targets, with their hand-run figures in `signoff/pending`.
+two hours. The conversion and startup rows therefore run as make targets
+outside the sign-off run, with their figures in `signoff/pending`.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
 |---|---|---|---|---|
-| por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone of this revision's sign-off set-up, schematic |
+| por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone, schematic |
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met at tt and slow, pending at fast | with 3 mismatch samples a corner: 1.98 to 2.37 % at tt, 2.24 to 3.46 % at slow, 5.44 and 5.52 % at fast, where the third sample gave no value; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic |
-| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt on this revision, schematic, 99.6 CPU-minutes with the machine shared |
-| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on this revision, schematic, 86.5 and 76.7 CPU-minutes |
-| power | at most 300 nW | pending (not in CI) | 64.2 nW at tt without the logic | the tt hand run above |
-| low_supply (stretch) | at most 5 % at 0.35 V | pending | none | not run |
-| startup, edge_counter | 1 conversion, no edge error | pending | none | the startup bench is a make target and has not been run on this revision |
+| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt, schematic, before the done gate of the startup fix |
+| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast, schematic, the same revision |
+| power | at most 300 nW | pending (not in CI) | about 69.6 nW at tt: 64.2 nW for the readout and 5.39 nW for the logic in kit cells (4.57 nW of leakage and 2.56 pJ a conversion) | the tt hand run above and a transistor run of the logic's kit cells at tt |
+| low_supply (stretch) | at most 5 % at 0.35 V | met in hand runs | 0.66 to 2.06 % over 3 mismatch samples, N = 10, n = 3 | `make low_supply` on revision f5b1db5, schematic |
+| startup | 1 conversion | pending | valid in one conversion at tt and fast (6 of 6) and slow sample 3; slow samples 1 and 2 read N = 16 because a done from the pulse flip-flop's power-up state reached the controller after vdd_ok; the circuit now gates that pulse with hold, not yet rerun whole | `make startup_rows` on revision f5b1db5, schematic |
+| edge_counter | no edge error | pending | every frame of the nine startup runs counted 16 edges of each judged ring (read from the waveforms); slow samples 1 and 2 fail with startup | the same runs |
 | sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | as locked | pending | none | the controller's own bench, reset test and flow are not built |
 
@@ -80,8 +82,12 @@ On a fresh machine with the PDK under `$PDK_ROOT`:
 
 `make conversion` runs for about an hour and a half of CPU time. It first
 measures the reference load as built (`benches/load_probe.sp`), then runs the
-conversion, and prints the reading, its error, the continuous reading that the
-rings' periods give and the CPU time. `make ratio`, `make reading` and `make
+conversion and the logic in kit cells for its share of the power, and prints
+the reading, its error, the continuous reading that the rings' periods give,
+the power and the CPU time. `make startup_rows`, `make low_supply` and `make
+fine_sweep` run the whole-circuit rows that CI cannot hold, `make window` the
+Schmitt window mismatch and `make crossings` the block benches at the
+crossings of the specification's ranges. `make ratio`, `make reading` and `make
 por` run the block benches of the sign-off run at the typical corner in a few
 minutes. The logic is built by Yosys into XSPICE gates for the benches, and
 `make test` also checks that converter.
