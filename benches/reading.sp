@@ -9,38 +9,50 @@
 .csparam vdd_corner={vdd}
 .csparam temp_corner={corner_temp}
 
-* Both rings on one rail held at the case's supply, as in the ratio bench. The loaded nodes
-* start at 0 V, and an off group's bottom plate starts where a park at the top of the swing
-* leaves it, about 0.38 of the rail below the rail.
+* Both rings on one rail held at the case's supply, as in the ratio bench, and started from
+* 0 V with the array at 11111, as the readout runs before its first park.
 vrail rail 0 {supply}
 .ic v(load_s)=0 v(load_r)=0
-.ic v(xarray.g0)={0.38 * supply} v(xarray.g1)={0.38 * supply} v(xarray.g2)={0.38 * supply}
-.ic v(xarray.g3)={0.38 * supply} v(xarray.g4)={0.38 * supply}
-rrun rail run 1k
 
 * sensor ring with its lead resistance and the dummy switches
-xsensor rail 0 load_s run clk_s cco
+xsensor rail 0 load_s run_s clk_s cco
 rlead load_s cs_top 1k
 csensor cs_top 0 {cs}
 xdummy load_s rail 0 cap_dummy
 
-* reference ring with the array; code bits through kit buffers
-xreference rail 0 load_r run clk_r cco
+* reference ring with the array
+xreference rail 0 load_r run_r clk_r cco
 xarray load_r b4 b3 b2 b1 b0 rail 0 cap_array
+
+* Park and restart
+* Each ring stops at its first counted edge after power-on, and the code moves from 11111
+* to the case's code when both have stopped, as done clocks it into the controller. The
+* off groups' bottom plates thus start where a park leaves them. The restart is the edge
+* counter's with one delay cell in place of five, which keeps its order of events.
+vpower power_in 0 pwl(0 0 0.2u 0 0.21u {supply})
+xpower power_n power_in rail 0 sg13g2_buf_1
+xstop_s stop_s stop_s_n clk_s started_n clear_n rail 0 sg13g2_dfrbp_1
+xstop_r stop_r stop_r_n clk_r started_n clear_n rail 0 sg13g2_dfrbp_1
+xpark park stop_s stop_r rail 0 sg13g2_and2_1
+xdone done park rail 0 sg13g2_buf_1
+xstarted started started_n power_n rail 0 sg13g2_nor2b_1
+xstarted_n started_n done started rail 0 sg13g2_nor2_1
+xdelay delayed park rail 0 sg13g2_dlygate4sd3_1
+xclear clear_n delayed power_n rail 0 sg13g2_nor2b_1
+xrun_s run_s stop_s delayed rail 0 sg13g2_nor2_1
+xrun_r run_r stop_r delayed rail 0 sg13g2_nor2_1
+
+* code bits, held at 1 until the park
 vcode4 c4 0 {supply * (floor(code / 16) - 2 * floor(code / 32))}
 vcode3 c3 0 {supply * (floor(code / 8) - 2 * floor(code / 16))}
 vcode2 c2 0 {supply * (floor(code / 4) - 2 * floor(code / 8))}
 vcode1 c1 0 {supply * (floor(code / 2) - 2 * floor(code / 4))}
 vcode0 c0 0 {supply * (code - 2 * floor(code / 2))}
-xbuf4 b4 c4 rail 0 sg13g2_buf_1
-xbuf3 b3 c3 rail 0 sg13g2_buf_1
-xbuf2 b2 c2 rail 0 sg13g2_buf_1
-xbuf1 b1 c1 rail 0 sg13g2_buf_1
-xbuf0 b0 c0 rail 0 sg13g2_buf_1
-
-* each clock loaded by a counter flip-flop
-xflop_s q_s qn_s clk_s qn_s run rail 0 sg13g2_dfrbp_1
-xflop_r q_r qn_r clk_r qn_r run rail 0 sg13g2_dfrbp_1
+xbit4 b4 c4 started_n rail 0 sg13g2_or2_1
+xbit3 b3 c3 started_n rail 0 sg13g2_or2_1
+xbit2 b2 c2 started_n rail 0 sg13g2_or2_1
+xbit1 b1 c1 started_n rail 0 sg13g2_or2_1
+xbit0 b0 c0 started_n rail 0 sg13g2_or2_1
 
 * The ratio bench's integration setting. With the default chgtol the tt run stopped on
 * "timestep too small" at a latch flip.
@@ -48,7 +60,7 @@ xflop_r q_r qn_r clk_r qn_r run rail 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(clk_s) v(clk_r)
+save v(clk_s) v(clk_r) v(run_r)
 
 * Vectors that outlive a run are made here, in the constants plot.
 let corner = vdd_corner
@@ -67,11 +79,15 @@ let level = 0
 let warmth = 0
 let half = 0
 let code_low = 0
+let code_next = 0
 let word = 0
 let slot = 0
 let step = 0
-let pass = 0
+let pairs = 0
+let searching = 0
+let scan = 0
 let balance = 0
+let trim_balance = 0
 let low_ratio = 0
 let high_ratio = 0
 let failed = 0
@@ -82,14 +98,19 @@ let tlimit = 0
 let tmax = 0
 let rises = 0
 let attempts = 0
+let release = 0
+let s_before = 0
+let r_before = 0
+let s_first = 0
+let r_first = 0
+let s_second = 0
+let r_second = 0
 let s_start = 0
 let s_stop = 0
 let r_start = 0
 let r_stop = 0
 let s_period = 0
 let r_period = 0
-let s_reach = 0
-let r_reach = 0
 let last_word = 0
 let last_load = 0
 let last_level = 0
@@ -107,8 +128,12 @@ while index < 3 & failed = 0
   let half = level / 2
   echo case $&index cs $&farad supply $&level temp $&warmth
 
-  * first code from the nominal unit of 0.2 pF
+  * first code from the nominal unit of 0.2 pF for the trim, and from the trim's units
+  * for the readings
   let code_low = floor(loads[index] / 0.2 - 7 + 1e-6)
+  if index > 0
+    let code_low = floor((7 + trim_balance) * loads[index] / loads[0] - 7 + 1e-6)
+  end
   if code_low < 0
     let code_low = 0
   end
@@ -136,10 +161,15 @@ while index < 3 & failed = 0
     let estimate = max(s_period * s_scale, r_period * r_scale)
   end
 
-  let pass = 0
-  while pass < 2 & failed = 0
+  * Code search. Every pair of adjacent codes measured so far is checked after each run,
+  * and the first pair whose reference periods bracket the sensor's ends the search.
+  * Otherwise the search moves to the pair at the balance that the last pair points to,
+  * and at least one code that way, within codes 0 to 31. Six moves at most.
+  let pairs = 0
+  let searching = 1
+  while searching = 1 & failed = 0
     let step = 0
-    while step < 2 & failed = 0
+    while step < 2 & failed = 0 & searching = 1
       let word = code_low + step
       let slot = index * 32 + word
       if sensor[slot] = 0
@@ -162,7 +192,7 @@ while index < 3 & failed = 0
         * A reset brings back the header's temperature, so the case's own is set after
         * every reset. The PSP devices take it up: a ring's period matches a separate
         * process at that temperature to every printed digit.
-        while rises < 2.5 & attempts < 3
+        while rises < 1.5 & attempts < 3
           reset
           option temp = $&warmth
           tran $&tmax $&tlimit 0 $&tmax
@@ -172,27 +202,42 @@ while index < 3 & failed = 0
             * a run that stopped short would stop at the same point again
             let attempts = 3
           end
+
+          * The release is the last time that the reference stood still. Rises are
+          * counted from it, and none if the rings never parked.
+          let points = length(time)
+          let parked = v(run_r) lt half
+          let release = vecmax(time * parked)
           let high_s = v(clk_s) gt $&half
           let high_r = v(clk_r) gt $&half
-          let points = length(high_s)
-          let up_s = high_s[1,points-1] - high_s[0,points-2]
-          let up_r = high_r[1,points-1] - high_r[0,points-2]
+          let up_s = (high_s[1,points-1] - high_s[0,points-2]) gt 0
+          let up_r = (high_r[1,points-1] - high_r[0,points-2]) gt 0
+          let later = time[1,points-1] gt release
           * a count made from a mean can fall just short of a whole number
-          let rises = mean(up_s gt 0) * (points - 1)
-          if mean(up_r gt 0) * (points - 1) < rises
-            let rises = mean(up_r gt 0) * (points - 1)
+          let s_before = floor(mean(up_s * (1 - later)) * (points - 1) + 0.5)
+          let r_before = floor(mean(up_r * (1 - later)) * (points - 1) + 0.5)
+          let rises = mean(up_s * later) * (points - 1)
+          if mean(up_r * later) * (points - 1) < rises
+            let rises = mean(up_r * later) * (points - 1)
+          end
+          if vecmax(parked) < 0.5 | release > 0.99 * time[points - 1]
+            let rises = 0
           end
           let tlimit = 1.6 * tlimit
         end
-        if rises < 2.5
+        if rises < 1.5
           echo reading_failed case $&index code $&word
           let failed = 1
         else
-          * period over the second whole cycle; the first from the 0 V start runs short
-          meas tran s_start when v(clk_s)=$&half rise=2
-          meas tran s_stop when v(clk_s)=$&half rise=3
-          meas tran r_start when v(clk_r)=$&half rise=2
-          meas tran r_stop when v(clk_r)=$&half rise=3
+          * period over the first whole cycle after the release
+          let s_first = s_before + 1
+          let s_second = s_before + 2
+          let r_first = r_before + 1
+          let r_second = r_before + 2
+          meas tran s_start when v(clk_s)=$&half rise=$&s_first
+          meas tran s_stop when v(clk_s)=$&half rise=$&s_second
+          meas tran r_start when v(clk_r)=$&half rise=$&r_first
+          meas tran r_stop when v(clk_r)=$&half rise=$&r_second
           let s_period = s_stop - s_start
           let r_period = r_stop - r_start
           let sensor[slot] = s_period
@@ -202,29 +247,87 @@ while index < 3 & failed = 0
           let last_level = level
           let last_warmth = warmth
           echo period $&index $&word $&s_period $&r_period
+          echo release $&index $&word $&release
+        end
+      end
+
+      * pairs that bracket the sensor
+      let scan = 0
+      while scan < 31 & failed = 0 & searching = 1
+        let slot = index * 32 + scan
+        if sensor[slot] > 0 & sensor[slot + 1] > 0
+          let low_ratio = reference[slot] / sensor[slot]
+          let high_ratio = reference[slot + 1] / sensor[slot + 1]
+          if low_ratio <= 1 & high_ratio > 1
+            let balance = scan + (1 - low_ratio) / (high_ratio - low_ratio)
+            echo balance $&index $&scan $&balance
+            let searching = 0
+            if index = 0
+              let trim_balance = balance
+            end
+          end
+        end
+        let scan = scan + 1
+      end
+
+      * The first code of a pair points to the balance on its own, taking the
+      * reference's node as 9.5 units beside the code, so a pair that cannot bracket
+      * the sensor is left before its second run.
+      if step = 0 & searching = 1 & failed = 0
+        let slot = index * 32 + code_low
+        let low_ratio = reference[slot] / sensor[slot]
+        let code_next = floor((code_low + 9.5) / low_ratio - 9.5)
+        if low_ratio > 1 & code_next > code_low - 1
+          let code_next = code_low - 1
+        end
+        if low_ratio <= 1 & code_next < code_low
+          let code_next = code_low
+        end
+        if code_next > 30
+          let code_next = 30
+        end
+        if code_next < 0
+          let code_next = 0
+        end
+        if code_next ne code_low & pairs < 6
+          let code_low = code_next
+          let pairs = pairs + 1
+          let step = -1
         end
       end
       let step = step + 1
     end
 
-    * balance from the reference against the sensor of the same run, corrected once
-    if failed = 0
+    * next pair from the last one
+    if failed = 0 & searching = 1
       let slot = index * 32 + code_low
       let low_ratio = reference[slot] / sensor[slot]
       let high_ratio = reference[slot + 1] / sensor[slot + 1]
-      let balance = code_low + (1 - low_ratio) / (high_ratio - low_ratio)
-      echo balance $&index $&code_low $&balance
-      if (balance >= code_low & balance <= code_low + 1) | pass = 1
-        let pass = 2
+      let pairs = pairs + 1
+      if high_ratio <= low_ratio
+        echo reading_failed case $&index reference not slower at code $&code_low plus one
+        let failed = 1
       else
-        let code_low = floor(balance)
-        if code_low < 0
-          let code_low = 0
+        let balance = code_low + (1 - low_ratio) / (high_ratio - low_ratio)
+        echo balance $&index $&code_low $&balance
+        let code_next = floor(balance)
+        if low_ratio > 1 & code_next > code_low - 1
+          let code_next = code_low - 1
         end
-        if code_low > 30
-          let code_low = 30
+        if high_ratio <= 1 & code_next < code_low + 1
+          let code_next = code_low + 1
         end
-        let pass = 1
+        if code_next > 30
+          let code_next = 30
+        end
+        if code_next < 0
+          let code_next = 0
+        end
+        if code_next = code_low | pairs > 6
+          echo reading_failed case $&index no pair brackets the sensor from code $&code_low
+          let failed = 1
+        end
+        let code_low = code_next
       end
     end
   end

@@ -105,6 +105,21 @@ test figures-known {a log with a corrected case gives its units, readings and er
         [near [dict get $figures error_pct] 4.156626506024086]
 } -result {1 1 1 3 3 1 1 1}
 
+test figures-wide-search {a search over three pairs takes the pair that brackets the sensor} -body {
+    set figures [reading::figures [file join $cases reading_wide_search.log]]
+    list [near [dict get $figures high_units] [expr {7 + 22 + 0.005 / 0.015}]] \
+        [dict get $figures high_code] [dict get $figures high_runs] \
+        [near [dict get $figures low_units] [expr {10 + 0.01 / 0.06}]]
+} -result {1 22 5 1}
+
+test figures-no-bracket {a log whose codes never bracket the sensor gives no reading} -body {
+    reading::figures [file join $cases reading_no_bracket.log]
+} -returnCodes error -match glob -result {no pair of adjacent codes brackets the sensor period*}
+
+test figures-search-failed {a search that ran out of codes is refused} -body {
+    reading::figures [file join $cases reading_search_failed.log]
+} -returnCodes error -match glob -result {*the bench gave up (reading_failed case 2 no pair*}
+
 test cpu-minutes {analysis times of every run add up} -body {
     near [reading::cpu_minutes [file join $cases reading_run.log]] 2.0
 } -result 1
