@@ -1293,3 +1293,263 @@ slow and a 100 ns cap at tt, both with "timestep too small", and chgtol
 1e-15 stopped at fast. chgtol 1e-16 ran through at every corner. The deck also
 raises the sign-off options' 1e12 Ω node shunt to 1e18 Ω, because the shunts
 added 0.64 nA to the meter at the tt operating point.
+
+The parked node and the reading bench's start
+---------------------------------------------
+
+A ring freezes just after its counted edge, at the top of its swing, with
+stage A about to discharge the loaded node. The review (R17) put the drift of
+a parked reference node down to the off groups' switches and proposed to park
+and idle at code 11111, so that no bottom plate floats while a ring is
+frozen. We measured it before building it, and it does not hold. The node
+drifts because of the ring itself, and parking at 11111 makes the next frame
+worse. The reading bench's miss at fast came from its own start
+state, and the bench now starts its rings from a park.
+
+Where the parked node's charge goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a frozen ring both of stage A's run devices are off, so the loaded node
+floats on its capacitance. An operating point at ff, 70 C with the node held
+by a source (hand run in our scratch folder, schematic, a few seconds of
+CPU) gave these currents out of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail, node
+     - Stage A frozen, input high
+     - Schmitt stage's input
+     - Array at 11111
+   * - 0.4 V, 0.1 to 0.35 V
+     - 3.2 to 4.0 nA
+     - under 0.15 nA
+     - 4 to 14 pA
+   * - 0.6 V, 0.1 to 0.5 V
+     - 3.3 to 4.8 nA
+     - up to 0.5 nA near the top
+     - 4 to 19 pA
+
+The leak is the subthreshold current of stage A's run NMOS (2 by 1 µm, gate
+at 0 V). With its source on ground it sinks 8.1 nA behind the input device,
+and the starving stack below it takes off about half. The off groups'
+switches add little, because a floating plate moves with the node and its own
+switch leaks less as soon as the plate falls below the rail.
+
+We parked one reference ring with its array for 1 ms at ff, 70 C in a hand
+deck (``park2.sp`` in our scratch folder). The ring is stopped at its counted
+edge by a kit flip-flop and restarted through the edge counter's delay chain,
+so it parks exactly as the circuit does. Before the long park it runs one
+frame of 16 cycles (8 at 0.6 V) at code 01010 after a short park from 11111.
+In the present logic the code stays on the array while the ring is parked.
+In the proposed one the array goes to 11111 when the ring stops and back to
+the code at the clear, five delay cells before the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Node at the stop
+     - Node after 1 ms
+     - Group 16's plate at the stop and after 1 ms
+     - Periods after the release
+   * - 0.4 V, code held
+     - 0.313 V
+     - 0.012 V
+     - 0.400 and 0.095 V
+     - 31.28 µs, then 31.68 to 31.70 µs (31.60 to 31.66 µs before)
+   * - 0.4 V, 11111 while parked
+     - 0.313 V
+     - 0.019 V
+     - on the rail
+     - 24.98, 28.26, 29.60, 30.26 µs and 31.55 µs by the 21st
+   * - 0.6 V, code held
+     - 0.500 V
+     - 0.022 V
+     - 0.600 and 0.142 V
+     - 15.46 µs, then 15.886 to 15.888 µs (15.879 to 15.882 µs before)
+   * - 0.6 V, 11111 while parked
+     - 0.500 V
+     - 0.077 V
+     - on the rail
+     - 12.89, 14.42, 15.03, 15.31 µs and 15.76 µs by the 12th
+
+The node fell about 120 mV in the first 100 µs at 0.4 V and 150 mV at 0.6 V,
+and ended within 25 mV of ground, with either code on the array. The review's
+51 mV in 1 ms is far below what the schematic does now, and the drift is the
+ring's, not the array's. With the code held, group 16's plate fell with the
+node and kept its charge to within 5 mV at 0.4 V and 19 mV at 0.6 V. The only
+trace of the park was a first period 0.40 µs (0.4 V) or 0.43 µs (0.6 V)
+short, because the node had already discharged part of the way. That is 1.3
+and 2.7 % of one period, or 0.08 and 0.17 % of a 16-cycle frame, and it is
+the bias that a long park gives the next SAR decision. The sensor ring has the
+same stage A and drifts the same way while it waits.
+
+With 11111 while parked, the groups that the code turns off left the node at
+the clear, 290 mV (0.4 V) or 420 mV (0.6 V) below where they had joined it.
+Their plates then peaked 160 or 210 mV above the rail, conducted back through
+their switches and took more than 20 cycles to settle, and the first period
+came out 21 or 19 % short.
+
+In the present logic a SAR frame's group leaves the node only when its bit
+is dropped. That happens when the sensor was ahead, so the reference is the
+last ring to stop and the code follows its stop within a few gate delays. A
+long park of the reference, with the sensor behind, only adds the next trial
+bit, and a group that joins the node after a drift does no harm. Only the
+start park and the park at the end of a conversion can turn groups off after
+the reference has waited, for at most one sensor period. Parking at 11111
+would make every off group leave at the clear of every park, after whatever
+drift that park had, so the logic is left as it was. Stopping the drift
+itself needs a change in stage A (a longer or stacked run NMOS), which is a
+circuit change.
+
+The reading bench starts from a park
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reading bench used to start its rings from 0 V with the off groups'
+plates set by ``.ic`` to 0.38 of the rail, and measured the second period.
+At fast and 0.6 V the loaded node tops out at about 0.84 of the rail, so
+those plates peaked about 130 mV above the rail, where their switches conduct
+backwards, and the reference period then grew for tens of cycles. That start
+state was the bench's own. The 3 % drift at code 4 (10.96 µs in the bench's
+cycle, 11.30 µs in the 30th) was the plates settling from it, not a drift that
+a park leaves.
+
+``benches/reading.sp`` now runs each case as the readout starts a
+conversion. Both rings start from 0 V with the array at 11111, each stops at
+its first counted edge through a kit flip-flop, the code moves to the case's
+code when both have stopped (as done clocks it into the controller), and the
+edge counter's clear and release restart them, with one delay cell where the
+counter has five. The period is taken over the first whole cycle after the
+release. Because the reference at 11111 is slower than the sensor at every
+case, it is the last to stop, and its groups leave the node at its stop, as
+when a SAR bit is dropped.
+
+A hand run of that start at fast, 0.6 V, 2.0 pF and code 4 (``rpark.sp``,
+schematic) followed both rings for 39 cycles after the release. The sensor
+period held at 11.481 µs and the reference's grew from 11.327 µs to
+11.339 µs, so the ratio moved by 0.09 %, about 0.013 unit. Stopping the rings
+at their second counted edge rather than their first changed the first
+cycle's ratio by 4·10⁻⁶. The off plates peak 50 mV above the rail after such
+a park, because the ring stops a few gate delays after its edge, and they
+settle by 0.4 to 0.9 mV a cycle.
+
+The bench also searches further for the pair of codes that brackets the
+sensor. The trim starts from the nominal unit, the readings from the trim's
+own units, and the first code of a pair points to the balance on its own, so
+most cases take two runs. After each run, every pair of adjacent codes
+measured so far is checked, and the search ends at the first that brackets
+the sensor. Otherwise it moves to the balance that the last pair points to,
+at least one code that way, for at most six moves within codes 0 to 31, and
+then prints ``reading_failed``. ``scripts/reading.tcl`` still takes the
+balance only from a pair that brackets the sensor.
+
+Runs
+~~~~
+
+``signoff sim signoff/capread.toml reading`` on this revision (schematic),
+against the previous bench on the same tree and the same fixed seeds. The
+figure is ``reading.error_pct``, with the error without quantisation in
+parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Previous bench
+     - Bench started from a park
+   * - fast, no mismatch
+     - 5.25 % (3.48 %)
+     - 2.25 % (0.69 %)
+   * - fast, samples 1 to 3
+     - 5.44 and 5.52 % and no value (sign-off run)
+     - 2.10, 2.10, 2.05 % (0.49, 0.70, 0.32 %)
+   * - tt, samples 1 to 3
+     - 2.27, 1.98, 2.37 % (0.35, 0.35, 0.43 %)
+     - 2.40, 2.14, 2.47 % (0.48, 0.38, 0.53 %)
+   * - slow, samples 1 to 3
+     - 3.46, 2.24, 2.73 % (1.36, 0.15, 0.60 %)
+     - 3.48, 2.23, 2.80 % (1.38, 0.13, 0.66 %)
+
+At fast the readings at 2.0 pF now come out 1.990 to 1.994 pF, where they
+were about 2.07 pF. At tt the new start moved each case by about 0.01 unit
+and the worst figure by 0.10 %, and at slow by at most 0.07 %. At 27 C and at
+0 C the off plates hardly leak, so there the two starts differ only by where
+the plates sit at the top of the swing (about 55 mV above the rail from the
+old ``.ic`` at tt, and after a park by the node's fall from its top to the
+stop), and the park is the state that the circuit is in. Every fast sample found its bracket. The fast, tt and slow
+samples took 7, 6 and 6 or 7 transients each, where the previous bench took 9
+to 11 at fast.
+
+CPU time, as the ngspice processes' user time that ``time`` reports, with up
+to 15 processes on the machine's eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - fast, no mismatch, previous bench (11 transients)
+     - 4.8 minutes
+   * - fast, no mismatch, from a park, first code search (9 transients,
+       about 15,000 iterations each)
+     - 5.8 minutes
+   * - fast, three samples, from a park
+     - 12.4 minutes
+   * - tt, three samples, previous bench and from a park
+     - 8.2 and 12.2 minutes
+   * - slow, three samples, previous bench and from a park
+     - 9.3 and 10.6 minutes
+
+The bench's own ``cpu_minutes`` sums ngspice's "Total analysis time", which
+followed the elapsed time on the loaded machine (14.7 minutes against 5.8 in
+the second fast run), so it overstates the CPU time when the machine is
+busy.
+
+Hand runs in our scratch folder, one ngspice process each (schematic, gear
+order 2, reltol 1e-4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Iterations
+     - CPU time
+   * - reference ring free-running at ff, 70 C, codes 31, 10 and 0 at 0.4 and
+       0.6 V (63.3, 29.9 and 14.0 µs at 0.4 V, 31.3, 14.7 and 6.8 µs at 0.6 V)
+     - not printed
+     - 90 s
+   * - 1 ms park at 0.4 V, code switched by timed sources, code held and 11111
+     - 143,566 and 145,848
+     - 172 and 168 s
+   * - 1 ms park at 0.4 V, kit-cell stop and restart, code held and 11111
+     - 147,726 and 149,221
+     - 346 and 339 s
+   * - 1 ms park at 0.6 V, the same
+     - 101,696 and 103,310
+     - 291 and 274 s
+   * - reading start at fast, 2.0 pF, code 4, second edge and 39 cycles, first
+       edge and 11 cycles
+     - 162,183 and 72,401
+     - 466 and 253 s
+
+What failed on the way:
+
+- The first park deck switched the code with timed sources, and its 11111
+  variant reached the array 34 µs after the stop, after part of the drift.
+  The deck that the table above comes from stops and restarts the ring
+  through kit cells and switches the code with them.
+- The first 0.6 V park run armed the stop for 0.9 of a period, and the ring's
+  edge fell outside it, so the long park never came. The arm now lasts 1.15
+  periods.
+- In the first reading-start deck the sensor's stop flip-flop took its data
+  from the rail, so the sensor stopped again at its next edge and the rings
+  never ran together after the park. The data input now follows the
+  ``started`` latch, as the start park does in the logic.
+- The first version of the new bench had the counter's five delay cells and a
+  flip-flop for ``started``, and started every case from the nominal unit. At
+  fast it took 90 to 160 s a transient on the loaded machine and was stopped
+  by ``signoff`` at the bench's 20 minutes after 10 transients. One delay
+  cell, a NOR latch, first codes from the trim's units and the one-code jump
+  brought a fast sample to 7 transients and about 4 CPU-minutes, 6 minutes
+  elapsed with three samples side by side.
