@@ -1382,8 +1382,10 @@ node and kept its charge to within 5 mV at 0.4 V and 19 mV at 0.6 V. The only
 trace of the park was a first period 0.40 µs (0.4 V) or 0.43 µs (0.6 V)
 short, because the node had already discharged part of the way. That is 1.3
 and 2.7 % of one period, or 0.08 and 0.17 % of a 16-cycle frame, and it is
-the bias that a long park gives the next SAR decision. The sensor ring has the
-same stage A and drifts the same way while it waits.
+the bias that a long park gives the next SAR decision. Near code 25, where
+one unit moves the reference period by about 3 %, that is 0.03 and 0.06 unit,
+and the delta-sigma frames, which run without a park, do not see it. The
+sensor ring has the same stage A and drifts the same way while it waits.
 
 With 11111 while parked, the groups that the code turns off left the node at
 the clear, 290 mV (0.4 V) or 420 mV (0.6 V) below where they had joined it.
