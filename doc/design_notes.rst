@@ -1384,7 +1384,8 @@ short, because the node had already discharged part of the way. That is 1.3
 and 2.7 % of one period, or 0.08 and 0.17 % of a 16-cycle frame, and it is
 the bias that a long park gives the next SAR decision. Near code 25, where
 one unit moves the reference period by about 3 %, that is 0.03 and 0.06 unit,
-and the delta-sigma frames, which run without a park, do not see it. The
+and the delta-sigma frames see it only after the last SAR park, where the
+code is within a unit of balance and the rings stop close together. The
 sensor ring has the same stage A and drifts the same way while it waits.
 
 With 11111 while parked, the groups that the code turns off left the node at
