@@ -1402,9 +1402,10 @@ bit, and a group that joins the node after a drift does no harm. Only the
 start park and the park at the end of a conversion can turn groups off after
 the reference has waited, for at most one sensor period. Parking at 11111
 would make every off group leave at the clear of every park, after whatever
-drift that park had, so the logic is left as it was. Stopping the drift
-itself needs a change in stage A (a longer or stacked run NMOS), which is a
-circuit change.
+drift that park had, so the logic is left as it was. A change in stage A
+would only slow the drift. In the same operating point, with the input device
+in front and its source on ground, the run NMOS at 2 µm long leaked 6.3 nA
+and two 1 µm devices in series 3.5 nA, against 8.1 nA as drawn.
 
 The reading bench starts from a park
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
