@@ -86,6 +86,8 @@ let step = 0
 let pairs = 0
 let searching = 0
 let scan = 0
+let below = 0
+let above = 0
 let balance = 0
 let trim_balance = 0
 let low_ratio = 0
@@ -161,10 +163,11 @@ while index < 3 & failed = 0
     let estimate = max(s_period * s_scale, r_period * r_scale)
   end
 
-  * Code search. Every pair of adjacent codes measured so far is checked after each run,
-  * and the first pair whose reference periods bracket the sensor's ends the search.
-  * Otherwise the search moves to the pair at the balance that the last pair points to,
-  * and at least one code that way, within codes 0 to 31. Six moves at most.
+  * Code search. After each run the highest code whose reference is not slower than the
+  * sensor and the lowest code whose reference is slower bound the balance, and the
+  * search ends when they are adjacent. Otherwise it moves to the pair at the balance
+  * that the last pair points to, at least one code that way and inside the bounds,
+  * for six moves at most.
   let pairs = 0
   let searching = 1
   while searching = 1 & failed = 0
@@ -251,23 +254,36 @@ while index < 3 & failed = 0
         end
       end
 
-      * pairs that bracket the sensor
+      * codes measured so far that bound the balance from below and above
+      let below = -1
+      let above = 32
       let scan = 0
-      while scan < 31 & failed = 0 & searching = 1
+      while scan < 32
         let slot = index * 32 + scan
-        if sensor[slot] > 0 & sensor[slot + 1] > 0
-          let low_ratio = reference[slot] / sensor[slot]
-          let high_ratio = reference[slot + 1] / sensor[slot + 1]
-          if low_ratio <= 1 & high_ratio > 1
-            let balance = scan + (1 - low_ratio) / (high_ratio - low_ratio)
-            echo balance $&index $&scan $&balance
-            let searching = 0
-            if index = 0
-              let trim_balance = balance
-            end
+        if sensor[slot] > 0
+          if reference[slot] <= sensor[slot] & scan > below
+            let below = scan
+          end
+          if reference[slot] > sensor[slot] & scan < above
+            let above = scan
           end
         end
         let scan = scan + 1
+      end
+      if below > above & failed = 0
+        echo reading_failed case $&index reference periods out of order at codes $&above and $&below
+        let failed = 1
+      end
+      if above = below + 1 & below >= 0 & above <= 31 & failed = 0
+        let slot = index * 32 + below
+        let low_ratio = reference[slot] / sensor[slot]
+        let high_ratio = reference[slot + 1] / sensor[slot + 1]
+        let balance = below + (1 - low_ratio) / (high_ratio - low_ratio)
+        echo balance $&index $&below $&balance
+        let searching = 0
+        if index = 0
+          let trim_balance = balance
+        end
       end
 
       * The first code of a pair points to the balance on its own, taking the
@@ -282,6 +298,12 @@ while index < 3 & failed = 0
         end
         if low_ratio <= 1 & code_next < code_low
           let code_next = code_low
+        end
+        if code_next > above - 1
+          let code_next = above - 1
+        end
+        if code_next < below
+          let code_next = below
         end
         if code_next > 30
           let code_next = 30
@@ -316,6 +338,12 @@ while index < 3 & failed = 0
         end
         if high_ratio <= 1 & code_next < code_low + 1
           let code_next = code_low + 1
+        end
+        if code_next > above - 1
+          let code_next = above - 1
+        end
+        if code_next < below
+          let code_next = below
         end
         if code_next > 30
           let code_next = 30
