@@ -1441,11 +1441,12 @@ settle by 0.4 to 0.9 mV a cycle.
 The bench also searches further for the pair of codes that brackets the
 sensor. The trim starts from the nominal unit, the readings from the trim's
 own units, and the first code of a pair points to the balance on its own, so
-most cases take two runs. After each run, every pair of adjacent codes
-measured so far is checked, and the search ends at the first that brackets
-the sensor. Otherwise it moves to the balance that the last pair points to,
-at least one code that way, for at most six moves within codes 0 to 31, and
-then prints ``reading_failed``. ``scripts/reading.tcl`` still takes the
+most cases take two runs. After each run, the highest measured code whose
+reference is not slower than the sensor and the lowest whose reference is
+slower bound the balance, and the search ends when they are adjacent.
+Otherwise it moves to the balance that the last pair points to, at least one
+code that way and inside the bounds, for at most six moves within codes 0 to
+31, and then prints ``reading_failed``. ``scripts/reading.tcl`` still takes the
 balance only from a pair that brackets the sensor.
 
 Runs
@@ -1499,11 +1500,16 @@ to 15 processes on the machine's eight cores:
        about 15,000 iterations each)
      - 5.8 minutes
    * - fast, three samples, from a park
-     - 12.4 minutes
+     - 12.4 and 15.7 minutes
    * - tt, three samples, previous bench and from a park
-     - 8.2 and 12.2 minutes
+     - 8.2, and 12.2 and 14.5 minutes
    * - slow, three samples, previous bench and from a park
-     - 9.3 and 10.6 minutes
+     - 9.3, and 10.6 and 13.6 minutes
+
+Each corner of the new bench ran twice, before and after the code search
+took its present form (bounds kept from every measured code). Both runs chose
+the same codes and gave every figure above to the printed digit, and their
+CPU times differ by up to 30 % with the machine's load.
 
 The bench's own ``cpu_minutes`` sums ngspice's "Total analysis time", which
 followed the elapsed time on the loaded machine (14.7 minutes against 5.8 in
