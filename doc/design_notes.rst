@@ -1447,7 +1447,10 @@ slower bound the balance, and the search ends when they are adjacent.
 Otherwise it moves to the balance that the last pair points to, at least one
 code that way and inside the bounds, for at most six moves within codes 0 to
 31, and then prints ``reading_failed``. ``scripts/reading.tcl`` still takes the
-balance only from a pair that brackets the sensor.
+balance only from a pair that brackets the sensor. The control block, driven
+in a scratch copy by pulse sources of known periods, found every balance with
+the unit at 0.8, 1.03 and 1.3 times nominal in two or three runs a case, and
+printed ``reading_failed`` where the balance lay above code 31 or below 0.
 
 Runs
 ~~~~
