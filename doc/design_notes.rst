@@ -1432,7 +1432,7 @@ when a SAR bit is dropped.
 A hand run of that start at fast, 0.6 V, 2.0 pF and code 4 (``rpark.sp``,
 schematic) followed both rings for 39 cycles after the release. The sensor
 period held at 11.481 µs and the reference's grew from 11.327 µs to
-11.339 µs, so the ratio moved by 0.09 %, about 0.013 unit. Stopping the rings
+11.339 µs, so the ratio moved by 0.09 %, about 0.014 unit. Stopping the rings
 at their second counted edge rather than their first changed the first
 cycle's ratio by 4·10⁻⁶. The off plates peak 50 mV above the rail after such
 a park, because the ring stops a few gate delays after its edge, and they
