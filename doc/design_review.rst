@@ -334,9 +334,15 @@ were found in our own runs.
        at code 01010 and 132 mV in 10 ms at code 00000, which biases the first
        SAR decision by about 0.18 unit near 4.6 pF; about 0.05 unit survives
        the ΔΣ frames.
-     - Open. Parking and idling at code 11111 would leave nothing floating.
-       Listed in ``signoff/pending`` as ``park_leakage``.
-     - a park of several milliseconds at fast (no bench yet)
+     - Measured on the schematic, the parked node is drained by stage A's
+       off run NMOS (3.2 to 4.8 nA at ff, 70 C), not the off switches (pA),
+       and the off plates follow it; after a 1 ms park with the code held the
+       first period is 1.3 to 2.7 % short, about 0.03 to 0.06 unit. Parking
+       at 11111 was measured and rejected: the groups then leave the dropped
+       node at the clear and the next periods run up to 21 % short. Listed in
+       ``signoff/pending`` as ``park_leakage``.
+     - hand decks of a 1 ms park at ff, 70 C, 0.4 and 0.6 V (design notes);
+       ``reading`` at fast
    * - R18
      - low
      - The on groups' plates sit on the rail, so the sag of the storage

@@ -137,7 +137,7 @@ proc reading::figures {path} {
     return $result
 }
 
-# CPU minutes of every analysis in the log
+# CPU minutes of the run whose log this is, from the timing file beside it
 proc reading::cpu_minutes {path} {
-    return [expr {[readout::analysis_seconds $path] / 60.0}]
+    return [expr {[readout::cpu_seconds "[file rootname $path].cpu"] / 60.0}]
 }
