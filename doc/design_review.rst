@@ -669,9 +669,17 @@ SIGNOFF OPEN, exit 0.
    * - ``startup`` (make target)
      - startup, edge_counter
      - 3 × 3 at 0.4 V
-     - 658
-     - not run on this revision; one conversion after the ramp, so about a
-       conversion's cost
+     - 702
+     - 124 to 131 minutes of analysis time (wall clock) each on revision
+       f5b1db5 with twelve to seventeen runs on the machine, 445,000 to
+       488,000 iterations; the slow sample that stopped and ran again with
+       half the cap took 587,113 iterations
+   * - ``conversion`` at 0.35 V (``make low_supply``)
+     - low_supply
+     - 3 at tt
+     - 702
+     - about 127 minutes of analysis time each on revision f5b1db5 with
+       twelve to seventeen runs on the machine, 444,650 to 448,900 iterations
    * - ``logic_power`` (run by the conversion command)
      - power (the logic's share)
      - one after each conversion
