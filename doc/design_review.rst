@@ -618,14 +618,14 @@ ngspice process, while other runs shared the machine; each figure says how
 many. The conversion, startup, reading and window figures before this
 revision are ngspice's analysis time, which is wall-clock time and exceeds
 the CPU time on a loaded machine (design notes); the benches now print the
-CPU time from bash's ``time``. ``signoff run`` runs eight processes at a time on the eight cores, so a
-bench with more runs than that needs more than one round. Earlier revisions'
-sign-off runs (before the reading bench joined them) took 17.7 to 50.3 minutes
-on a clean clone, depending on what shared the machine. On this revision
-``.ci/run`` on a clean clone beside a read-only copy of shared, with an empty
-HOME, took 29.3 minutes and 163 CPU-minutes for its 45 runs while one hand-run
-conversion and one other run shared the machine: 130 tests passed, lock PASS,
-SIGNOFF OPEN, exit 0.
+CPU time from bash's ``time``. ``signoff run`` runs eight processes at a time
+on the eight cores, so a bench with more runs than that needs more than one
+round. On revision 67a8975 ``.ci/run`` on a clean clone beside a read-only
+copy of shared, with an empty HOME, took 31.6 minutes and 173 CPU-minutes
+(user and system time) for its 45 runs while three whole-circuit runs shared
+the machine: 194 tests passed, lock PASS, SIGNOFF OPEN with supply_ratio,
+reading_error and por_release met, exit 0. Earlier clean-clone runs took 17.7
+to 50.3 minutes, depending on what shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -646,8 +646,9 @@ SIGNOFF OPEN, exit 0.
      - reading_error
      - 3 × 3
      - about 190
-     - 2.1 to 2.6 minutes at tt, 3.5 at slow and 4.3 at fast without
-       mismatch, 4.2 at slow with mismatch, with five to eight other runs
+     - with the rings started from a park, 12.2 to 15.7 CPU-minutes (user
+       time) for three samples side by side at each corner and 5.8 at fast
+       without mismatch, with about fifteen processes on the machine
    * - ``por``
      - por_release
      - 3 × 4

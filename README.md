@@ -51,7 +51,7 @@ outside the sign-off run, with their figures in `signoff/pending`.
 |---|---|---|---|---|
 | por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone, schematic |
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
-| reading_error | at most 5 % | met | with 3 mismatch samples a corner: 2.14 to 2.47 % at tt, 2.23 to 3.48 % at slow, 2.05 to 2.10 % at fast; each adds 1/8 unit of quantisation to the trim and the reading | `signoff sim` of the reading bench at each corner with its rings started from a park, schematic; the sign-off run of this revision repeats it |
+| reading_error | at most 5 % | met | 2.05 to 3.48 % over 9 mismatch samples (3 a corner), the worst at slow; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic, with the reading bench's rings started from a park |
 | conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1) | hand run of `make conversion` at tt, schematic, before the done gate of the startup fix |
 | conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast, schematic, the same revision |
 | power | at most 300 nW | pending (not in CI) | about 69.6 nW at tt: 64.2 nW for the readout and 5.39 nW for the logic in kit cells (4.57 nW of leakage and 2.56 pJ a conversion) | the tt hand run above and a transistor run of the logic's kit cells at tt |
