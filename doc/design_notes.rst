@@ -1243,8 +1243,10 @@ delta-sigma frame. The same 450 µs stretch of slow sample 1 with this change
 gave one done, at 293.7 µs, when both rings had frozen, and the reference's
 first counted edge after the reset at 91 µs did not count, because the
 counter's clear had not reached the rail yet; the ring froze at its next one.
-Whole startup runs of slow samples 1 and 2 on this revision were started at
-this stop.
+Whole startup runs of slow samples 1 and 2 on this revision (c607c15) were
+then valid in one conversion, +0.109 and −0.084 unit from their rings'
+continuous reading, with every frame's edges right, in 61.5 and 62.9
+CPU-minutes (455,176 and 469,956 iterations) by bash's ``time``.
 
 Sample 2 had first stopped with "timestep too small" at 430 µs, at a Schmitt
 flip with the 169 ns cap. The command now runs such a run once more with half

@@ -584,8 +584,8 @@ and sample, the window bench and the crossing runs (design notes).
      - Fixed in the circuit. The pulse passes a kit AND-OR with hold, which
        stays low until the first delta-sigma frame. A 450 µs stretch of slow
        sample 1 then gave one done, after both rings froze.
-     - ``make startup_rows``; whole runs of the fixed circuit started, not
-       finished at this stop
+     - ``make startup_rows``; slow samples 1 and 2 on the fixed circuit, both
+       valid in one conversion with no edge error
    * - X2
      - medium
      - The Schmitt stages alone move the period ratio by 3.1 to 3.5 % at

@@ -56,8 +56,8 @@ outside the sign-off run, with their figures in `signoff/pending`.
 | conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast, schematic, the same revision |
 | power | at most 300 nW | pending (not in CI) | about 69.6 nW at tt: 64.2 nW for the readout and 5.39 nW for the logic in kit cells (4.57 nW of leakage and 2.56 pJ a conversion) | the tt hand run above and a transistor run of the logic's kit cells at tt |
 | low_supply (stretch) | at most 5 % at 0.35 V | met in hand runs | 0.66 to 2.06 % over 3 mismatch samples, N = 10, n = 3 | `make low_supply` on revision f5b1db5, schematic |
-| startup | 1 conversion | pending | valid in one conversion at tt and fast (6 of 6) and slow sample 3; slow samples 1 and 2 read N = 16 because a done from the pulse flip-flop's power-up state reached the controller after vdd_ok; the circuit now gates that pulse with hold, not yet rerun whole | `make startup_rows` on revision f5b1db5, schematic |
-| edge_counter | no edge error | pending | every frame of the nine startup runs counted 16 edges of each judged ring (read from the waveforms); slow samples 1 and 2 fail with startup | the same runs |
+| startup | 1 conversion | pending (not in CI), met in hand runs | valid in one conversion in all nine: tt and fast (6 of 6) and slow sample 3 on revision f5b1db5, slow samples 1 and 2 on c607c15, after the done pulse was gated with hold (on f5b1db5 they read N = 16, because the pulse flip-flop's power-up state raised done after vdd_ok) | `make startup_rows` and a rerun of slow samples 1 and 2, schematic |
+| edge_counter | no edge error | pending (not in CI), met in hand runs | every frame of the nine runs counted 16 edges of each judged ring (read from the waveforms on f5b1db5, printed by the bench on c607c15) | the same runs |
 | sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | as locked | pending | none | the controller's own bench, reset test and flow are not built |
 
