@@ -53,7 +53,7 @@ outside the sign-off run, with their figures in `signoff/pending`.
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met | 2.05 to 3.48 % over 9 mismatch samples (3 a corner), the worst at slow; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic, with the reading bench's rings started from a park |
 | conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1), 75.0 CPU-minutes | hand run of `make conversion` at tt on revision c607c15, schematic |
-| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on revision e5b354c, before the done pulse was gated with hold, schematic |
+| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on the previous stop's circuit, before the done pulse was gated with hold, schematic |
 | power | at most 300 nW | pending (not in CI), met in a hand run | 69.4 nW at tt: 64.0 nW for the readout and 5.39 nW for the logic in kit cells (4.57 nW of leakage and 2.56 pJ a conversion) | the tt conversion above and a transistor run of the logic's kit cells at tt |
 | low_supply (stretch) | at most 5 % at 0.35 V | met in hand runs | 0.66 to 2.06 % over 3 mismatch samples, N = 10, n = 3 | `make low_supply` on revision f5b1db5, schematic |
 | startup | 1 conversion | pending (not in CI), met in hand runs | valid in one conversion in all nine: tt and fast (6 of 6) and slow sample 3 on revision f5b1db5, slow samples 1 and 2 on c607c15, after the done pulse was gated with hold (on f5b1db5 they read N = 16, because the pulse flip-flop's power-up state raised done after vdd_ok) | `make startup_rows` and a rerun of slow samples 1 and 2, schematic |
