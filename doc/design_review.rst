@@ -660,17 +660,20 @@ to 50.3 minutes, depending on what shared the machine.
      - 702 (663 in the core, 529 of them the edge counter, and 39 in the
        logic's kit-cell delays), 55 in the probe's own run and 1,984 in the
        logic's power run
-     - at tt 99.6 minutes on this revision (550,550 iterations, 133,770
-       accepted and 43,020 rejected points) with up to twenty other
-       processes for part of the run, and 80.8 minutes (550,970 iterations)
-       before the fixes of W1 and W2 with six to eight other runs; at slow
-       86.5 minutes (467,480 iterations). The landed revision before took
-       180.9 minutes at tt with up to twelve other runs, and no conversion
-       had finished at slow
+     - at tt on revision c607c15, 75.0 CPU-minutes by bash's ``time``
+       (553,794 iterations, 134,431 accepted and 43,342 rejected points;
+       83.7 minutes of analysis time) with three to eleven processes on the
+       machine, plus 29.5 CPU-minutes for the logic's run; at slow the last
+       whole conversion (previous stop's circuit) took 467,480 iterations and
+       86.5 minutes of analysis time (wall clock) on a shared machine, and the
+       startup bench's conversion at slow, 0.4 V on c607c15 took 61.5 and
+       62.9 CPU-minutes by ``time`` (455,176 and 469,956 iterations). No slow
+       conversion has run on c607c15. Device counts: 702 on f5b1db5, 704
+       with the done gate's kit AND-OR
    * - ``startup`` (make target)
      - startup, edge_counter
-     - 3 × 3 at 0.4 V
-     - 702
+     - 3 × 3 at 0.4 V, apart from the corners' own runs because of ``at``
+     - 702, 704 on c607c15
      - 124 to 131 minutes of analysis time (wall clock) each on revision
        f5b1db5 with twelve to seventeen runs on the machine, 445,000 to
        488,000 iterations; the slow sample that stopped and ran again with
