@@ -1217,6 +1217,17 @@ analysis time). A conversion's true cost still misses the 40-minute budget:
 550,550 iterations at the 7.6 to 8.6 ms an iteration measured by ``time``
 on an idle machine and with four runs are 70 to 79 CPU-minutes at tt.
 
+The logic's power deck after the parity input
+---------------------------------------------
+
+The kit-cell power deck was written on a work branch before the SAR reference
+stop moved onto the parity flip-flop (W2), so its logic instance lacked the
+parity input and no stimulus drove it; against the current RTL the reference
+would never stop in a SAR frame and the deck's settling checks would fail.
+The deck now drives parity through a kit buffer, rising with each SAR wrap
+and cleared at the park, and toggling at each delta-sigma wrap. Its run at tt
+gave 0 sequence errors.
+
 The first conversion after the ramp
 -----------------------------------
 
