@@ -37,37 +37,17 @@ lassign [dict get $periods $env(SIGNOFF_PROCESS)] supply period
 set period [expr {$period * pow(2.0, ($supply - $env(SIGNOFF_VDD)) / 0.1)}]
 set cap [format %.3g [expr {$period / $steps_per_period}]]
 
-proc stopped_on_step {log} {
-    if {![file readable $log]} {
-        return 0
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    return [regexp -nocase {timestep too small} $text]
-}
-
-set retries 0
 if {[catch {
     if {$mode eq "conversion"} {
         decks::run [file join $folder probe] probe "Load probe at $env(SIGNOFF_CORNER)" \
             [file join $root benches load_probe.sp] $header $netlist
     }
-    # A run that stops with "timestep too small" (a NaN iterate at a latch flip) runs once
-    # more with half the step cap, and the figures come from that run.
-    while {[catch {
-        decks::run [file join $folder $mode] $mode "Whole-circuit $mode run at $env(SIGNOFF_CORNER)" \
-            [file join $root benches $mode.sp] $header $netlist [list ".param step_cap=$cap"]
-    } stop]} {
-        set log [file join $folder $mode $mode.log]
-        if {$retries > 0 || ![stopped_on_step $log]} {
-            error $stop
-        }
-        file rename -force $log [file join $folder $mode $mode.stopped.log]
-        file rename -force [file join $folder $mode $mode.cpu] [file join $folder $mode $mode.stopped.cpu]
-        set cap [format %.3g [expr {$cap / 2}]]
-        incr retries
-    }
+    # A run that stops on a NaN iterate runs once more with half the step cap, and the
+    # figures come from that run.
+    lassign [decks::run_capped [file join $folder $mode] $mode \
+        "Whole-circuit $mode run at $env(SIGNOFF_CORNER)" [file join $root benches $mode.sp] \
+        $header $netlist $cap] log cap retries
+
     # The whole-circuit run holds the logic as XSPICE gates, which draw nothing; its share of
     # the power comes from the same logic in kit cells on transistors, at the same corner.
     if {$mode eq "conversion"} {

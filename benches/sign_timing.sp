@@ -64,7 +64,7 @@ xrun_r run_r_n run_r vdd 0 sg13g2_inv_1
 
 .control
 save vdd clk_s clk_r done done_late ahead ahead_late run_s run_r hold
-+ xcounter.r3_n xcounter.s4 xcounter.sign xcounter.parity
++ wrap s4 xcounter.xframe.sign parity
 
 * The step cap keeps the kit cells' edges resolved at the slow corner.
 let cap = source_period / 50
@@ -77,10 +77,10 @@ let low = full / 10
 let high = full * 0.9
 
 * Wraps and their counted reference edges
-meas tran wrap1 when v(xcounter.r3_n)=$&half rise=1 > /dev/null
-meas tran wrap2 when v(xcounter.r3_n)=$&half rise=2 > /dev/null
-meas tran wrap3 when v(xcounter.r3_n)=$&half rise=3 > /dev/null
-meas tran wrap4 when v(xcounter.r3_n)=$&half rise=4 > /dev/null
+meas tran wrap1 when v(wrap)=$&half rise=1 > /dev/null
+meas tran wrap2 when v(wrap)=$&half rise=2 > /dev/null
+meas tran wrap3 when v(wrap)=$&half rise=3 > /dev/null
+meas tran wrap4 when v(wrap)=$&half rise=4 > /dev/null
 let look = source_period / 4
 let from1 = wrap1 - look
 let from3 = wrap3 - look
@@ -98,7 +98,7 @@ while k < 4
   let after = wraps[k] + settle
   let before = wraps[k] - 1n
   meas tran sign_now find v(ahead) at=$&after > /dev/null
-  meas tran msb_now find v(xcounter.s4) at=$&before > /dev/null
+  meas tran msb_now find v(s4) at=$&before > /dev/null
   let sign_bit = sign_now gt half
   let msb_bit = msb_now gt half
   let n = k + 1
@@ -124,7 +124,7 @@ print hold_low_after_edge3 sensor_edge48_after_edge3 sensor_park_after_wrap4 ref
 * Sign to done at the controller's inputs, rising ahead at the first wrap and falling at the third.
 * The sign settles once in the first frame, when the sensor counter reaches 16.
 let early1 = wrap1 - source_period / 2
-meas tran sign_set1 when v(xcounter.sign)=$&half rise=1 td=$&early1 > /dev/null
+meas tran sign_set1 when v(xcounter.xframe.sign)=$&half rise=1 td=$&early1 > /dev/null
 meas tran ahead_mid1 when v(ahead)=$&half rise=1 td=$&wrap1 > /dev/null
 meas tran ahead_settled1 when v(ahead)=$&high rise=1 td=$&wrap1 > /dev/null
 meas tran ahead_late1 when v(ahead_late)=$&half rise=1 td=$&wrap1 > /dev/null

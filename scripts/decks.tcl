@@ -90,3 +90,36 @@ proc decks::run {folder name title deck header netlist {extra {}}} {
     readout::check_log $log
     return $log
 }
+
+# True when an ngspice log shows a stop on "timestep too small", the mark of a NaN iterate at
+# a latch flip. A missing log is no such stop.
+proc decks::stopped_on_step {log} {
+    if {![file readable $log]} {
+        return 0
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase {timestep too small} $text]
+}
+
+# decks::run with the step cap as the deck's step_cap parameter. A run that stops with
+# "timestep too small" runs once more with half the cap, and its first log and CPU time stay
+# as NAME.stopped.log and NAME.stopped.cpu. Returns the log, the cap of the run that
+# finished and the number of reruns.
+proc decks::run_capped {folder name title deck header netlist cap {extra {}}} {
+    set retries 0
+    while {[catch {
+        run $folder $name $title $deck $header $netlist [concat [list ".param step_cap=$cap"] $extra]
+    } stop]} {
+        set log [file join $folder $name.log]
+        if {$retries > 0 || ![stopped_on_step $log]} {
+            error $stop
+        }
+        file rename -force $log [file join $folder $name.stopped.log]
+        file rename -force [file join $folder $name.cpu] [file join $folder $name.stopped.cpu]
+        set cap [format %.3g [expr {$cap / 2}]]
+        incr retries
+    }
+    return [list [file join $folder $name.log] $cap $retries]
+}

@@ -20,6 +20,15 @@ xwatch_high first_s s0 watch_s vdd vss sg13g2_and2_1
 xwatch_low first_s_n s0_n watch_s vdd vss sg13g2_and2_1
 xwatch_reference first_r r0 watch_r vdd vss sg13g2_and2_1
 
+* sign, done, park and restart
+xframe r3_n s4 hold vdd_ok sensor_stopped reference_stopped done ahead parity reset_n run_s run_r
++ vdd vss frame_control
+.ends edge_counter
+
+* Phase sign at the wrap, done, park, restart delay and the gates that freeze the rings
+.subckt frame_control r3_n s4 hold vdd_ok sensor_stopped reference_stopped done ahead parity reset_n
++ run_s run_r vdd vss
+
 * phase sign at every wrap; parity counts the wraps since the last park
 xparity parity parity_n r3_n parity_n reset_n vdd vss sg13g2_dfrbp_1
 xsign sign s4 parity vdd vss sg13g2_xor2_1
@@ -54,4 +63,4 @@ xreset reset_n park_delayed vdd_ok vdd vss sg13g2_nor2b_1
 * rings run unless stopped or held in the clear
 xrun_s run_s sensor_stopped park_delayed vdd vss sg13g2_nor2_1
 xrun_r run_r reference_stopped park_delayed vdd vss sg13g2_nor2_1
-.ends edge_counter
+.ends frame_control

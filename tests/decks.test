@@ -31,4 +31,13 @@ test decks-expand-missing-include {a missing include fails} -body {
     decks::expand [file join $cases broken.sp]
 } -returnCodes error -match glob -result {no deck at *nowhere.spice}
 
+test decks-stopped-on-step {a stop on a NaN iterate is told from a run that went through} -body {
+    list [decks::stopped_on_step [file join $root tests cases aborted.log]] \
+        [decks::stopped_on_step [file join $root tests cases figures_probe.log]]
+} -result {1 0}
+
+test decks-stopped-missing {a missing log is no such stop, so the caller keeps its own error} -body {
+    decks::stopped_on_step [file join $cases none.log]
+} -result 0
+
 cleanupTests
