@@ -5,7 +5,7 @@
 .include bridge_delay.spice
 
 .param vdd=0.4
-.param period=40u
+.param period=80u
 .param ratio=1.015625
 .param lead=0.6
 * Reference ring period at ss, 0.4 V, 0 C and code 10 for the 2 % code-change window, from a
@@ -20,7 +20,7 @@ vdd vdd 0 {vdd}
 * Each source plays the ring's last stage and drives a kit inverter in place of the ring's clock
 * cell, so the counted edge rises as the source falls. The sensor starts 0.6 reference periods ahead and runs 1/64
 * slow, so it leads by 0.35 and 0.1 periods at the first two wraps and lags by 0.15 and 0.4 at
-* the last two. At the third wrap it sits at count 47 with edge 48 due 6 us later. The sources
+* the last two. At the third wrap it sits at count 47 with edge 48 due 12 us later. The sources
 * do not stop with run_s and run_r, whose edges are read instead.
 vring_r ring_r 0 pulse({vdd} 0 {0.75 * period} 200n 200n {period / 2} {period})
 vring_s ring_s 0 pulse({vdd} 0 {(0.75 - lead) * period} 200n 200n {ratio * period / 2} {ratio * period})
@@ -28,12 +28,12 @@ xclock_r clk_r ring_r vdd 0 sg13g2_inv_1
 xclock_s clk_s ring_s vdd 0 sg13g2_inv_1
 
 * Controller outputs through kit buffers
-* hold and sigma rise after the start park, as after the fifth SAR done. hold falls 5 us after
+* hold and sigma rise after the start park, as after the fifth SAR done. hold falls 10 us after
 * the third counted wrap edge, after done reaches the controller at the slow corner and ahead
 * of the sensor's edge 48, as the controller lowers it at the third done.
 vok ok_in 0 pwl(0 0 0.5u 0 0.6u {vdd})
 vhold hold_in 0 pwl(0 0 {0.82 * period} 0 {0.82 * period + 0.1u} {vdd}
-+ {48.75 * period + 5u} {vdd} {48.75 * period + 5.1u} 0)
++ {48.75 * period + 10u} {vdd} {48.75 * period + 10.1u} 0)
 vsigma sigma_in 0 pwl(0 0 {0.82 * period} 0 {0.82 * period + 0.1u} {vdd})
 xok vdd_ok ok_in vdd 0 sg13g2_buf_1
 xhold hold hold_in vdd 0 sg13g2_buf_1

@@ -35,12 +35,16 @@ xsign sign s4 parity vdd vss sg13g2_xor2_1
 xahead ahead ahead_n r3_n sign vdd_ok vdd vss sg13g2_dfrbp_1
 
 * done pulse at a wrap that does not park
-* The pulse is a flip-flop that clears itself through two delay cells, so it swings the whole
-* rail for about 1.3 us at ss, 0.4 V, 0 C. An AND of the wrap and its delayed copy gave a pulse
-* that a mismatch draw could leave short of half the rail, and the conversion then hung.
+* The pulse is a flip-flop that clears itself through five delay cells, and done is taken at
+* the end of the chain, five delay cells behind ahead. The controller's own path from ahead is
+* five gates and a setup. dlygate4sd1 stays near 2.7 NAND delays at every corner, where
+* dlygate4sd3 falls from 2.8 at tt to 1.6 at ss, 0.4 V, 0 C.
 xtick tick tick_n r3_n hold tick_clear_n vdd vss sg13g2_dfrbp_1
-xtick_delay1 tick_d1 tick vdd vss sg13g2_dlygate4sd3_1
-xtick_delay2 tick_late tick_d1 vdd vss sg13g2_dlygate4sd3_1
+xtick_delay1 tick_d1 tick vdd vss sg13g2_dlygate4sd1_1
+xtick_delay2 tick_d2 tick_d1 vdd vss sg13g2_dlygate4sd1_1
+xtick_delay3 tick_d3 tick_d2 vdd vss sg13g2_dlygate4sd1_1
+xtick_delay4 tick_d4 tick_d3 vdd vss sg13g2_dlygate4sd1_1
+xtick_delay5 tick_late tick_d4 vdd vss sg13g2_dlygate4sd1_1
 xtick_clear tick_clear_n tick_late reset_n vdd vss sg13g2_nor2b_1
 
 * park, done, and the restart after the delay
@@ -50,7 +54,9 @@ xpark park reference_stopped sensor_stopped vdd vss sg13g2_and2_1
 * The done pulse passes only while hold is high. On the supply ramp the pulse flip-flop
 * can come out set at a rail where its reset barely acts, and at ss, 0.4 V, 0 C it then
 * raised done after vdd_ok, so the controller counted a frame that never ran.
-xframe_end frame_end tick hold park vdd vss sg13g2_a21o_1
+* A park raises done three delay cells late, because a park at the reference's wrap follows
+* ahead by only one flip-flop and a few gates of the sequencer.
+xframe_end frame_end tick_late hold park_d3 vdd vss sg13g2_a21o_1
 xdone1 done1 frame_end vdd vss sg13g2_buf_1
 xdone done done1 vdd vss sg13g2_buf_1
 xpark_delay1 park_d1 park vdd vss sg13g2_dlygate4sd3_1
