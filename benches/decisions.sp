@@ -7,8 +7,9 @@
 .param vdd=0.5
 .csparam vdd_corner={vdd}
 
-* Events come at least 4 us apart, more than a park takes to clear and release at ss, 0.4 V,
-* 0 C, so that only the timing of done against ahead is judged.
+* Events come at least half a period apart, and a frame starts two periods after its last
+* event, longer than a park takes to clear and release at ss, 0.4 V, 0 C, so
+* that only the timing of done against ahead is judged.
 .param p=8u
 .param width={0.4 * p}
 .param edge=20n

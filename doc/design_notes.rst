@@ -1096,13 +1096,135 @@ with 20 seeds each at ss, 0.4 V, 0 C and at ss, 0.4 V, 70 C, gave:
      - 0.20 to 0.35 µs
 
 Done came after ``ahead`` and the pulse swung the whole rail in all 40 seeds.
-The margin at 70 C, 60 ns at the least, is the sum of an OR gate and four
-buffers against the matched flip-flops, so it scales with the kit cells' own
-delay. The fixed circuit has not been run through the mismatch seeds of the
-whole-circuit benches.
+Those figures are margins at the controller's pins. They did not hold the
+decisions once the logic ran in kit cells, because the controller's own path
+from ``ahead`` to its flip-flops is longer than the few gates that done
+followed by (next section). The pulse's clear chain and the tap that times a
+park's done were changed there.
 
-Whole conversions on this revision
-----------------------------------
+Delta-sigma decisions lost in the kit-cell logic
+------------------------------------------------
+
+The whole-circuit benches run the controller as XSPICE gates with 1 ps
+delays and flip-flops without setup, behind the same two kit buffers on
+``done`` and on ``ahead``, so they keep the margin at the pins and nothing
+else. ``benches/decisions.sp`` runs the logic as Yosys maps it into kit cells
+(157 cells), clocked by the edge counter's own ``frame_control`` and fed by
+its ``ahead`` flip-flop, with the counters' last stages and first bits as kit
+flip-flops clocked from sources. The sequence is a start park, five SAR
+frames with signs 1 0 1 0 1 and four delta-sigma wraps with signs 0 1 0 1, for
+which the controller's RTL gives codes 16 8 12 10 11 10 11 10 11 and 16 and
+publishes N = 10, n = 2, s = 0 (run in Icarus). In frames 1, 3 and 5 the
+sensor stops first, so done follows the reference's wrap through the
+sequencer's reference stop.
+
+On the previous circuit the count of the frames on N + 1 came out wrong at
+every condition: n = 0 at tt, fast, slow and tt at 0.4 V, and n = 1 at ff,
+0.4 V, 70 C. At slow the code after the second delta-sigma done was also 11
+for 10. At a delta-sigma wrap the same ``r3_n`` edge clocked ``ahead`` and the
+pulse flip-flop, and done followed through the AND-OR and two buffers. The
+controller's path from ``ahead`` to its code and count flip-flops is five
+cells deep on the mapped netlist. At tt, 0.5 V its inputs settled 7 to 13 ns
+after ``ahead`` at the SAR parks at the wrap, in a hand run with those nets
+saved, against done's 11 ns at a delta-sigma wrap, and the flip-flops' setup
+comes on top.
+
+Done at a wrap is now taken at the end of the pulse's clear chain, which is
+five dlygate4sd1 cells in place of two dlygate4sd3, and a park raises done at
+the third cell of the restart chain instead of at once. We chose
+dlygate4sd1 because its delay tracks the logic's gates: in a hand run of
+cell chains it took 2.6, 2.7 and 2.8 NAND delays at tt, 0.5 V, at ss, 0.4 V,
+0 C and at ff, 0.6 V, 70 C, where dlygate4sd3 took 2.8, 1.6 and 4.7. The edge
+counter grows by 24 devices.
+
+``signoff sim signoff/capread.toml decisions`` at each condition, schematic,
+no mismatch, with about ten runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Previous circuit: done after ``ahead`` (delta-sigma, SAR park at the wrap), result
+     - This circuit: the same
+     - CPU-minutes (previous, this)
+   * - tt, 0.5 V, 27 C
+     - 11.1 and 22.6 ns, n = 0
+     - 33.2 and 36.9 ns, right
+     - 39.6, 40.8
+   * - fast (ff, 0.6 V, 70 C)
+     - 1.9 and 3.3 ns, n = 0
+     - 4.7 and 6.9 ns, right
+     - 35.9, 37.2
+   * - slow (ss, 0.4 V, 0 C)
+     - 1.05 and 2.37 µs, n = 0 and code 11 for 10 after the second
+       delta-sigma done
+     - 3.77 and 3.28 µs, right
+     - 113.4, 117.6
+   * - tt, 0.4 V, 27 C
+     - 63 and 143 ns, n = 0
+     - 212 and 212 ns, right
+     - 40.4, 41.4
+   * - ff, 0.4 V, 70 C
+     - 9.6 and 19.9 ns, n = 1
+     - 28.5 and 34.0 ns, right
+     - 32.6, 34.8
+
+Hand runs of the same deck on this circuit with the controller's flip-flop
+inputs saved show the margin. Their nets carry the names that the mapping
+gives them, so that deck is not kept. The last input to change moved at
+these times after ``ahead``, with done's arrival beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Delta-sigma wrap
+     - SAR park at the wrap
+   * - slow (ss, 0.4 V, 0 C)
+     - 1.89 µs, done at 3.77 µs
+     - 1.34 µs, done at 3.28 µs
+   * - fast (ff, 0.6 V, 70 C)
+     - 2.1 ns, done at 4.7 ns
+     - 1.7 ns, done at 6.9 ns
+   * - tt, 0.4 V, 27 C
+     - 116 ns, done at 212 ns
+     - 82 ns, done at 212 ns
+
+Done comes about twice the logic's settling time after ``ahead`` at each of
+them, and the flip-flops' setup is taken out of what is left.
+
+The bench needs chgtol 1e-16, as the logic's power deck does. At 1e-15 and
+above it stopped with "timestep too small" within the first few events, and
+with the step capped at 2 µs it stopped at 40 to 168 µs at four of the five
+conditions, each time right after a source edge. With a 100 ns cap all ten
+runs above went through, and the command runs a stopped run once more with
+half the cap, as the conversion command does.
+
+The runs in the table used reltol 1e-4. At slow they took about 300,000
+iterations for 18,500 accepted points, so the bench now runs at reltol 1e-3.
+On this circuit that gave the same decisions at tt and slow, with done's lag
+within 0.3 % (33.3 ns and 3.776 µs), in 19.4 and 43.2 CPU-minutes. On the
+previous circuit it failed at tt and at ff, 0.4 V exactly as in the table, in
+17.3 and 15.5 CPU-minutes. An abstol of 1e-11 saved another third at slow
+but moved done's lag at a SAR park by 2.4 %, and a vntol of 1e-3 saved
+nothing.
+
+The whole-circuit benches were run again on this circuit, schematic and
+without mismatch, with eight to twenty processes on the machine. The
+conversions read exactly as before the change: N = 10, n = 2, s = 1 and
++0.65 % at tt, N = 9, n = 1, s = 0 and +1.20 % at slow, and N = 12, n = 2,
+s = 0 and −0.32 % at fast. Their differences from the rings' continuous
+reading were −0.033, −0.062 and −0.049 unit, where they were −0.034, −0.061
+and −0.051, so the later delta-sigma code change at slow does not show at
+that resolution. The power at tt came out 69.5 nW with the logic's share.
+The startup bench at 0.4 V with three mismatch samples at each corner (``make
+startup_rows``) gave a valid first reading in all nine runs, within −0.109 to
++0.109 unit of the rings' continuous reading, and every frame counted its 16
+edges of each judged ring. Each run took 52 to 60 CPU-minutes. The
+low_supply runs at 0.35 V were not repeated on this circuit.
+
+Whole conversions after the W1 and W2 fixes
+-------------------------------------------
 
 Whole conversions of the conversion command (``signoff sim benches/long.toml
 conversion``, as ``make conversion`` runs it, without mismatch, schematic),
@@ -1351,13 +1473,10 @@ took about 0.7 µs there, the gates from the seen flags to the stop net about 1 
 and a ``sg13g2_buf_1`` about 1.5 µs to bring done to the clock threshold of
 its 34 flip-flops. An earlier version of the deck with 12 µs frames and done
 ticks of 1 and then 2 µs lost delta-sigma decisions there (``logic_errors``
-of 6 and 3), so events are now 2.5 µs apart or more. The counter's own done
-tick is two delay cells wide, about 0.7 µs at slow, so the logic in kit cells
-would need a stronger driver on done before it could replace the XSPICE
-gates. In the circuit ahead also changes at the reference wrap and the tick
-follows a few gate delays later, while in the mapped controller ahead passes
-several gates on its way to the flip-flops. The bench sets ahead at least 3.9 µs
-before done, so it does not check that timing.
+of 6 and 3), so events are now 2.5 µs apart or more. This deck sets ahead at
+least 3.9 µs before done, so it does not check how done follows ahead in the
+circuit. The decisions bench does (section on the delta-sigma decisions lost
+in the kit-cell logic).
 
 The integration settings came from those earlier runs. Gear order 2 at
 reltol 1e-4 with chgtol 1e-15, vntol 1e-4 and a 100 ns cap gave 2.582 pJ

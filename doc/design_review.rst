@@ -150,10 +150,11 @@ cases by hand.
    * - R12
      - low
      - A SAR code change happens with the rings frozen, a ΔΣ code change about
-       5.4 µs after the reference edge at ss, 0.4 V, 0 C (ripple, wrap logic,
-       controller and buffers). A group switched off at a park and on in a ΔΣ
-       frame rejoins 14 to 56 mV away from where it left, an error of 0.02 to
-       0.08 unit.
+       9.3 µs after the reference edge at ss, 0.4 V, 0 C (ripple, wrap logic,
+       the five delay cells before done, controller and buffers). A group
+       switched off at a park and on in a ΔΣ frame rejoins away from where it
+       left, 14 to 56 mV and an error of 0.02 to 0.08 unit when the change
+       came 5.4 µs after the edge.
      - None yet. The error is inside the 1/8-unit step for the first cut, and
        matching the two delays is left to the next revision.
      - fine Cs sweep across the 15/16 carry as a make target (pending)
@@ -203,12 +204,13 @@ park and four ΔΣ frames. Pulse sources through kit inverters stand in for the
 rings, kit buffers carry ``vdd_ok``, ``hold`` and ``sigma``, and ``done`` and
 ``ahead`` each pass a ``bridge_delay`` as they do into the controller. The
 figures come from one hand run of that bench at ss, 0.4 V, 0 C (mos_ss,
-cap_wcs, res_wcs), which took 20 CPU-minutes. The ``ahead`` flip-flop near its
-setup point was simulated in a separate hand run of that flip-flop alone with
-its loads, at the same corner, whose deck is not kept. S4 was only read. The
-code-change window below uses the rings' periods at ss, 0.4 V, 0 C, 72.6 µs
-for the sensor at 3.5 pF and 75.3 µs for the reference at code 10, from a
-``ratio`` run at that corner without mismatch.
+cap_wcs, res_wcs) on the circuit with done five delay cells behind ``ahead``,
+with 80 µs stand-in periods, which took 27 CPU-minutes. The ``ahead``
+flip-flop near its setup point was simulated in a separate hand run of that
+flip-flop alone with its loads, at the same corner, whose deck is not kept.
+S4 was only read. The code-change window below uses the rings' periods at ss,
+0.4 V, 0 C, 72.6 µs for the sensor at 3.5 pF and 75.3 µs for the reference at
+code 10, from a ``ratio`` run at that corner without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +233,10 @@ for the sensor at 3.5 pF and 75.3 µs for the reference at code 10, from a
        sensor's stop. The sensor parks at its first edge after the reference
        stops at the fourth wrap (``sigma_stop``), and ``ahead`` latches the
        last sign at that wrap.
-     - ``sign_timing`` at ss. ``hold`` fell 5.0 µs after the third counted
-       reference edge and the sensor's edge 48 came 1.0 µs later. ``run_s``
+     - ``sign_timing`` at ss. ``hold`` fell 10.0 µs after the third counted
+       reference edge and the sensor's edge 48 came 2.0 µs later. ``run_s``
        stayed at 0.400 V through the fourth frame, and the sensor parked
-       13.5 µs after the fourth wrap, at its next edge.
+       30.1 µs after the fourth wrap, at its next edge.
    * - S2
      - medium
      - At Cs 2.1 pF (N = 3, residue 1/2) the sensor edge that carries its MSB
@@ -242,16 +244,17 @@ for the sensor at 3.5 pF and 75.3 µs for the reference at code 10, from a
        changed while ``done`` clocked the controller, codes 00011 and 00100,
        which differ in three flops, could be taken as 00111.
      - Partly handled, still open. The sign is taken into one flip-flop at the
-       wrap, so no counter bit reaches the controller, and at ss ``ahead``
-       arrives there 0.49 µs (falling) and 0.61 µs (rising) before ``done``.
-       ``done`` is not delayed for that flip-flop to resolve, though. It
-       goes either way for a sign 0.80 µs before its clock, and its clock to
-       output grows from 0.82 µs to 1.19 µs for a sign 150 ns earlier than
-       that, 1.79 µs for 100 ns and 5.6 µs for 30 ns. A sign within about
-       0.13 µs of that point (0.2 % of a period) still reaches the
-       controller after ``done``. ``done`` also comes 5.19 µs
-       after the counted reference edge, against a window of 1.5 µs (2 % of
-       75 µs), because the reference counter ripples for 3.3 µs. Listed in
+       wrap, so no counter bit reaches the controller, and ``done`` follows
+       it by five delay cells, so at ss ``ahead`` arrives at the controller's
+       inputs 3.56 µs (falling) and 3.69 µs (rising) before ``done``. The
+       flip-flop resolves slowly at 0.4 V. It goes either way for a sign
+       0.80 µs before its clock, and its clock to output grows from 0.82 µs
+       to 1.19 µs for a sign 150 ns earlier than that, 1.79 µs for 100 ns and
+       5.6 µs for 30 ns. By those points a sign within about 40 ns of its
+       setup point (0.05 % of a period) still reaches the controller after
+       ``done``. ``done`` comes 8.11 µs after the counted reference edge,
+       against a window of 1.5 µs (2 % of 75 µs), because the reference
+       counter ripples for 3.3 µs and the five cells add 2.7 µs. Listed in
        ``signoff/pending`` as ``sign_to_done``.
      - ``sign_timing`` at ss (``input_margin``, ``edge_to_done``,
        ``window_margin``); the flip-flop hand run
@@ -448,12 +451,15 @@ limits and the landed circuits, by reading alone.
        picoseconds and ``done`` overtakes ``ahead``. The flow can also
        remove delay cells as buffers.
      - Fixed in the circuit. The restart delay, the done pulse at a wrap and
-       the gates that hold ``done`` behind ``ahead`` stay kit cells on the
-       rail in ``edge_counter``; the logic decides only which ring stops, and
-       its stops are held in flags until the clear. The flow is not built
-       yet.
-     - whole conversions at tt, slow and fast (hand runs, design notes);
-       ``benches/sign_timing.sp``
+       the delays that put ``done`` behind ``ahead`` stay kit cells on the
+       rail in ``edge_counter``, and the logic decides only which ring stops
+       and holds its stops in flags until the clear. ``done`` reaches the
+       controller five dlygate4sd1 cells after ``ahead`` at a wrap and three
+       delay cells after a park, about twice the controller's own path from
+       ``ahead`` in kit cells. The flow is not built yet.
+     - ``decisions`` and ``decisions_low`` (the logic in kit cells at tt,
+       slow, fast and at 0.4 V); whole conversions at tt, slow and fast
+       (hand runs, design notes)
    * - V3
      - high
      - A reading computed from periods with the controller's arithmetic is
@@ -505,11 +511,12 @@ slow and fast without mismatch (design notes).
        of 15 at tt, 0.4 V; with no done at the first wrap, hold never falls
        and the conversion hangs. The circuit predates the move.
      - Fixed in the circuit. The pulse is a flip-flop clocked by the wrap
-       with hold as its data, which clears itself through two delay cells
-       and a kit NOR, so it swings the whole rail for about a microsecond at
-       ss, 0.4 V.
-     - the kit-cell deck with 40 mismatch seeds (the pulse reached the
-       controller in every one); whole conversions at every corner
+       with hold as its data, which clears itself through five delay cells
+       and a kit NOR, so it swings the whole rail for about 3.9 µs at ss,
+       0.4 V, 0 C (hand run of the decisions deck).
+     - the kit-cell deck with 40 mismatch seeds on the two-cell pulse (it
+       reached the controller in every one); the ``decisions`` rows and
+       whole conversions at every corner on the five-cell pulse
    * - W2
      - high
      - When the reference's wrap ends a SAR frame, the logic's stop was
@@ -518,12 +525,12 @@ slow and fast without mismatch (design notes).
        The controller then takes the last frame's sign (a stand-in read
        N = 16 for 20.4 units).
      - Fixed in the circuit. The SAR reference stop is clocked by the parity
-       flip-flop, which the wrap clocks as it clocks ``ahead``, and both stops
-       pass two kit buffers before the park gate, so done follows ``ahead`` by
-       the park gate, the done gates and two buffers.
-     - the kit-cell deck with 40 mismatch seeds (done after ``ahead`` in
-       every one, by at least 0.18 µs at a SAR park and 0.06 µs at a
-       delta-sigma wrap); whole conversions at every corner
+       flip-flop, which the wrap clocks as it clocks ``ahead``, so done
+       cannot overtake ``ahead``. A park raises done three delay cells late,
+       so that done also follows ``ahead`` by more than the controller's path
+       from it in kit cells.
+     - ``decisions`` and ``decisions_low``, whose SAR frames 1, 3 and 5 park
+       at the wrap; whole conversions at every corner
    * - W3
      - medium
      - The sequencer ran with 1 ps bridges and XSPICE delays, where kit cells
@@ -547,9 +554,11 @@ slow and fast without mismatch (design notes).
    * - W5
      - low
      - At ss, 0.4 V, 0 C a delta-sigma code change reaches the array about
-       6.4 µs after the counted edge, later than 2 % of the period at 2 pF,
-       and the groups rejoin away from where they left at a park. The
-       estimate by hand is about 0.01 unit.
+       9.3 µs after the counted edge (done at 8.11 µs in ``sign_timing`` and
+       about 1.2 µs for the controller and the code buffers), later than 2 %
+       of the period at 2 pF, and the groups rejoin away from where they left
+       at a park. The estimate by hand, about 0.01 unit when the change came
+       at 6.4 µs, scales to about 0.015 unit.
      - Open, as R12 and S2 (``sign_to_done``).
      - conversion runs' ``difference_units``
    * - W6
@@ -560,11 +569,12 @@ slow and fast without mismatch (design notes).
        clear at every restart.
      - ``tests`` do not cover it; whole conversions
 
-Findings of the startup, window and crossing runs
--------------------------------------------------
+Findings of the startup, window, crossing and decisions runs
+------------------------------------------------------------
 
 These came from runs, not from a reviewer: the startup bench at every corner
-and sample, the window bench and the crossing runs (design notes).
+and sample, the window bench, the crossing runs and the decisions bench
+(design notes).
 
 .. list-table::
    :header-rows: 1
@@ -609,6 +619,12 @@ and sample, the window bench and the crossing runs (design notes).
        wall-clock time, 18 to 128 % above the CPU time on a loaded machine.
      - Fixed. The benches time ngspice with bash's ``time`` and print both.
      - ``tests`` (figures, readout)
+   * - X5
+     - high
+     - In kit cells the path from ``ahead`` (five gates and setup) outlasted
+       done's three gates at delta-sigma wraps, so n read 0 or 1 for 2.
+     - Fixed. Done comes five delay cells behind ``ahead``, three after parks.
+     - ``decisions`` rows
 
 Run table
 ---------
@@ -635,6 +651,13 @@ to 50.3 minutes, depending on what shared the machine.
      - Runs (corners × samples)
      - PSP devices
      - CPU time a run
+   * - ``decisions``
+     - decisions, decisions_low (the project's)
+     - 3, plus 2 at 0.4 V
+     - 2,416 (1,984 in the logic's kit cells)
+     - at reltol 1e-3, 19.4 CPU-minutes at tt and 43.2 at slow by bash's
+       ``time`` with about ten runs on the machine; at reltol 1e-4, 33 to 41
+       at tt, fast and 0.4 V and 113 to 118 at slow
    * - ``ratio``
      - supply_ratio
      - 3 × 8
@@ -657,27 +680,22 @@ to 50.3 minutes, depending on what shared the machine.
    * - ``conversion`` (make target)
      - conversion_typical, conversion_corners, power, low_supply
      - 3 × 3, plus 3 at 0.35 V
-     - 702 (663 in the core, 529 of them the edge counter, and 39 in the
-       logic's kit-cell delays), 55 in the probe's own run and 1,984 in the
-       logic's power run
-     - at tt on revision c607c15, 75.0 CPU-minutes by bash's ``time``
-       (553,794 iterations, 134,431 accepted and 43,342 rejected points;
-       83.7 minutes of analysis time) with three to eleven processes on the
-       machine, plus 29.5 CPU-minutes for the logic's run; at slow the last
-       whole conversion (previous stop's circuit) took 467,480 iterations and
-       86.5 minutes of analysis time (wall clock) on a shared machine, and the
-       startup bench's conversion at slow, 0.4 V on c607c15 took 61.5 and
-       62.9 CPU-minutes by ``time`` (455,176 and 469,956 iterations). No slow
-       conversion has run on c607c15. Device counts: 702 on f5b1db5, 704
-       with the done gate's kit AND-OR
+     - 728 (558 of them the edge counter and 39 the logic's kit-cell
+       delays), 55 in the probe's own run and 1,984 in the logic's power run
+     - on revision c2251f5, by bash's ``time`` with eight to twenty
+       processes on the machine: 63.6 CPU-minutes at tt (557,441
+       iterations, 135,059 accepted and 43,720 rejected points), 52.6 at
+       slow (470,112 iterations) and 62.7 at fast (576,260 iterations), plus
+       23.5, 16.5 and 22.4 CPU-minutes for the logic's runs. On c607c15, with
+       704 devices, the tt conversion took 75.0 CPU-minutes (553,794
+       iterations) with three to eleven processes on the machine
    * - ``startup`` (make target)
      - startup, edge_counter
      - 3 × 3 at 0.4 V, apart from the corners' own runs because of ``at``
-     - 702, 704 on c607c15
-     - 124 to 131 minutes of analysis time (wall clock) each on revision
-       f5b1db5 with twelve to seventeen runs on the machine, 445,000 to
-       488,000 iterations; the slow sample that stopped and ran again with
-       half the cap took 587,113 iterations
+     - 728
+     - 52.1 to 59.4 CPU-minutes each by bash's ``time`` on revision c2251f5
+       with eight to twenty runs on the machine, 450,216 to 491,340
+       iterations; none stopped
    * - ``conversion`` at 0.35 V (``make low_supply``)
      - low_supply
      - 3 at tt
@@ -699,8 +717,8 @@ to 50.3 minutes, depending on what shared the machine.
      - none (S2)
      - 1 at ss, 0.4 V, 0 C
      - about 500
-     - 20 minutes on the revision with the sequencer in kit cells; not run
-       on this revision
+     - 27 CPU-minutes (user time) on this revision with 80 µs stand-in
+       periods, with about ten runs on the machine
 
 A 200 µs slice at tt (the start park and half of the first SAR frame) took
 45,274 iterations and 565 s on the landed revision, 47,687 iterations and

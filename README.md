@@ -33,18 +33,23 @@ parity, the `ahead` flip-flop, the done pulse, the restart delay and the gates
 that freeze the rings. The controller and the frame sequencer are
 SystemVerilog. The sequencer decides from the counter's bits which ring stops,
 and the whole-circuit benches run both as XSPICE gates that Yosys makes from
-the same source.
+the same source. Those gates have no setup time, so the decisions bench
+(`benches/decisions.sp`) runs the same logic mapped into kit cells against the
+edge counter's own done and `ahead` cells and counts the decisions that differ
+from the RTL. Done reaches the controller five delay cells after `ahead` at a
+delta-sigma wrap and three delay cells after a park, about twice the logic's
+own path from `ahead` at every corner.
 
 ## Status
 
-Every block exists on transistors. The ratio, reading and power-on reset
-benches run in the sign-off run, where the main figure, the ratio's change
-over the supply, is met at every corner with mismatch on the schematic.
-Whole conversions finish at every corner in hand runs, but one takes about
-550,000 Newton iterations, 70 to 79 CPU-minutes at tt, three quarters of it
-in the PSP evaluation of 702 devices, and the nine runs of the conversion
-rows need two rounds of CI's eight cores, which would take longer than CI's
-two hours. The conversion and startup rows therefore run as make targets
+Every block exists on transistors. The decisions, ratio, reading and
+power-on reset benches run in the sign-off run, where the main figure, the
+ratio's change over the supply, is met at every corner with mismatch on the
+schematic. Whole conversions finish at every corner in hand runs, but one
+takes about 557,000 Newton iterations, 64 to 79 CPU-minutes at tt, three
+quarters of it in the PSP evaluation of 728 devices, and the nine runs of the
+conversion rows need two rounds of CI's eight cores, which would take longer
+than CI's two hours. The conversion and startup rows therefore run as make targets
 outside the sign-off run, with their figures in `signoff/pending`.
 
 | Row of the specification | Limit | Where it stands | Figure | Run that made it |
@@ -52,12 +57,12 @@ outside the sign-off run, with their figures in `signoff/pending`.
 | por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone, schematic |
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met | 2.05 to 3.48 % over 9 mismatch samples (3 a corner), the worst at slow; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic, with the reading bench's rings started from a park |
-| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1), 75.0 CPU-minutes | hand run of `make conversion` at tt on revision c607c15, schematic |
-| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on the previous stop's circuit, before the done pulse was gated with hold, schematic |
-| power | at most 300 nW | pending (not in CI), met in a hand run | 69.4 nW at tt: 64.0 nW for the readout and 5.39 nW for the logic in kit cells (4.57 nW of leakage and 2.56 pJ a conversion) | the tt conversion above and a transistor run of the logic's kit cells at tt |
+| conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1), 63.6 CPU-minutes | hand run of the conversion command at tt on the circuit of revision c2251f5, schematic |
+| conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on the same circuit, schematic |
+| power | at most 300 nW | pending (not in CI), met in a hand run | 69.5 nW at tt: 64.07 nW for the readout and 5.39 nW for the logic in kit cells | the tt conversion above and its transistor run of the logic's kit cells at tt |
 | low_supply (stretch) | at most 5 % at 0.35 V | met in hand runs | 0.66 to 2.06 % over 3 mismatch samples, N = 10, n = 3 | `make low_supply` on revision f5b1db5, schematic |
-| startup | 1 conversion | pending (not in CI), met in hand runs | valid in one conversion in all nine: tt and fast (6 of 6) and slow sample 3 on revision f5b1db5, slow samples 1 and 2 on c607c15, after the done pulse was gated with hold (on f5b1db5 they read N = 16, because the pulse flip-flop's power-up state raised done after vdd_ok) | `make startup_rows` and a rerun of slow samples 1 and 2, schematic |
-| edge_counter | no edge error | pending (not in CI), met in hand runs | every frame of the nine runs counted 16 edges of each judged ring (read from the waveforms on f5b1db5, printed by the bench on c607c15) | the same runs |
+| startup | 1 conversion | pending (not in CI), met in hand runs | valid in one conversion in all nine runs (3 samples at each corner), the first reading within −0.109 to +0.109 unit of the rings' continuous reading | `make startup_rows` on the circuit of revision c2251f5, schematic |
+| edge_counter | no edge error | pending (not in CI), met in hand runs | 0 in all nine runs, 9 frames judged in each | the same runs |
 | sndr, model_ratio | 40 dB, 0.5 % | pending | none | the model is not built |
 | logic_bench, logic_reset, flow_slack, flow_violations | as locked | pending | none | the controller's own bench, reset test and flow are not built |
 
