@@ -655,9 +655,11 @@ to 50.3 minutes, depending on what shared the machine.
      - decisions, decisions_low (the project's)
      - 3, plus 2 at 0.4 V
      - 2,416 (1,984 in the logic's kit cells)
-     - at reltol 1e-3, 19.4 CPU-minutes at tt and 43.2 at slow by bash's
-       ``time`` with about ten runs on the machine; at reltol 1e-4, 33 to 41
-       at tt, fast and 0.4 V and 113 to 118 at slow
+     - at reltol 1e-3, 19.4 CPU-minutes at tt, 43.2 at slow and 19.3 to
+       21.2 at 0.4 V by bash's ``time`` with about ten runs on the machine;
+       fast stops at reltol 1e-3 and its rerun at reltol 1e-4 took 31.7
+       after 1.3; at reltol 1e-4, 33 to 41 at tt, fast and 0.4 V and 113 to
+       118 at slow
    * - ``ratio``
      - supply_ratio
      - 3 × 8

@@ -104,13 +104,16 @@ proc decks::stopped_on_step {log} {
 }
 
 # decks::run with the step cap as the deck's step_cap parameter. A run that stops with
-# "timestep too small" runs once more with half the cap, and its first log and CPU time stay
-# as NAME.stopped.log and NAME.stopped.cpu. Returns the log, the cap of the run that
-# finished and the number of reruns.
-proc decks::run_capped {folder name title deck header netlist cap {extra {}}} {
+# "timestep too small" runs once more: with the lines of RETRY added after the deck where
+# RETRY is given (a later .option overrides the deck's), and with half the cap where it is
+# not. The first log and CPU time stay as NAME.stopped.log and NAME.stopped.cpu. Returns
+# the log, the cap of the run that finished and the number of reruns.
+proc decks::run_capped {folder name title deck header netlist cap {extra {}} {retry {}}} {
     set retries 0
+    set added {}
     while {[catch {
-        run $folder $name $title $deck $header $netlist [concat [list ".param step_cap=$cap"] $extra]
+        run $folder $name $title $deck $header $netlist \
+            [concat [list ".param step_cap=$cap"] $extra $added]
     } stop]} {
         set log [file join $folder $name.log]
         if {$retries > 0 || ![stopped_on_step $log]} {
@@ -118,7 +121,11 @@ proc decks::run_capped {folder name title deck header netlist cap {extra {}}} {
         }
         file rename -force $log [file join $folder $name.stopped.log]
         file rename -force [file join $folder $name.cpu] [file join $folder $name.stopped.cpu]
-        set cap [format %.3g [expr {$cap / 2}]]
+        if {[llength $retry] > 0} {
+            set added $retry
+        } else {
+            set cap [format %.3g [expr {$cap / 2}]]
+        }
         incr retries
     }
     return [list [file join $folder $name.log] $cap $retries]
