@@ -636,12 +636,15 @@ revision are ngspice's analysis time, which is wall-clock time and exceeds
 the CPU time on a loaded machine (design notes); the benches now print the
 CPU time from bash's ``time``. ``signoff run`` runs eight processes at a time
 on the eight cores, so a bench with more runs than that needs more than one
-round. On revision 67a8975 ``.ci/run`` on a clean clone beside a read-only
-copy of shared, with an empty HOME, took 31.6 minutes and 173 CPU-minutes
-(user and system time) for its 45 runs while three whole-circuit runs shared
-the machine: 194 tests passed, lock PASS, SIGNOFF OPEN with supply_ratio,
-reading_error and por_release met, exit 0. Earlier clean-clone runs took 17.7
-to 50.3 minutes, depending on what shared the machine.
+round. On revision 86150e8 ``.ci/run`` on a clean clone beside a copy of
+shared, with an empty HOME and nothing else on the machine, took 62.2
+minutes and 311 CPU-minutes (user and system time) for its 50 runs: 196
+tests passed, lock PASS, SIGNOFF OPEN with supply_ratio, reading_error,
+por_release, decisions and decisions_low met, exit 0. The decisions runs
+started about 21 minutes in, after the ratio, reading and reset runs, and
+the slow one (40.2 CPU-minutes) ended the run. Earlier clean-clone runs,
+before the decisions bench, took 17.7 to 50.3 minutes, depending on what
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -655,11 +658,11 @@ to 50.3 minutes, depending on what shared the machine.
      - decisions, decisions_low (the project's)
      - 3, plus 2 at 0.4 V
      - 2,416 (1,984 in the logic's kit cells)
-     - at reltol 1e-3, 19.4 CPU-minutes at tt, 43.2 at slow and 19.3 to
-       21.2 at 0.4 V by bash's ``time`` with about ten runs on the machine;
-       fast stops at reltol 1e-3 and its rerun at reltol 1e-4 took 31.7
-       after 1.3; at reltol 1e-4, 33 to 41 at tt, fast and 0.4 V and 113 to
-       118 at slow
+     - in the clean-clone run above, by bash's ``time``: at reltol 1e-3,
+       20.1 CPU-minutes at tt, 40.2 at slow, 19.3 at tt, 0.4 V and 17.5 at
+       ff, 0.4 V; fast stopped at reltol 1e-3 after 1.7 and its rerun at
+       reltol 1e-4 took 34.2. At reltol 1e-4 throughout, 33 to 41 at tt,
+       fast and 0.4 V and 113 to 118 at slow (hand runs)
    * - ``ratio``
      - supply_ratio
      - 3 × 8

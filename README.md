@@ -57,6 +57,7 @@ outside the sign-off run, with their figures in `signoff/pending`.
 | por_release | 0.20 to 0.37 V | met | 0.248 to 0.309 V over 12 mismatch samples (4 a corner) | `.ci/run` on a clean clone, schematic |
 | supply_ratio | at most 2 % | met | 0.075 to 1.41 % over 24 mismatch samples (8 a corner), the worst at fast | the same run, schematic |
 | reading_error | at most 5 % | met | 2.05 to 3.48 % over 9 mismatch samples (3 a corner), the worst at slow; each adds 1/8 unit of quantisation to the trim and the reading | the same run, schematic, with the reading bench's rings started from a park |
+| decisions, decisions_low (the project's) | no wrong decision | met | 0 at tt, slow, fast and at tt and ff, 0.4 V; done 4.70 ns (fast) to 3.776 µs (slow) after `ahead` at a delta-sigma wrap | the same run, schematic, no mismatch |
 | conversion_typical | at most 5 % | pending (not in CI) | 0.65 % (reading 3.5227 pF at Cs 3.5 pF; N = 10, n = 2, s = 1), 63.6 CPU-minutes | hand run of the conversion command at tt on the circuit of revision c2251f5, schematic |
 | conversion_corners | at most 10 % | pending (not in CI) | slow 1.20 % (reading 3.5422 pF; N = 9, n = 1, s = 0), fast 0.32 % (3.4890 pF; N = 12, n = 2, s = 0) | hand runs of the conversion command at slow and fast on the same circuit, schematic |
 | power | at most 300 nW | pending (not in CI), met in a hand run | 69.5 nW at tt: 64.07 nW for the readout and 5.39 nW for the logic in kit cells | the tt conversion above and its transistor run of the logic's kit cells at tt |
@@ -97,7 +98,9 @@ por` run the block benches of the sign-off run at the typical corner in a few
 minutes. The logic is built by Yosys into XSPICE gates for the benches, and
 `make test` also checks that converter.
 `.ci/run` does what CI does: it builds everything from source, runs the tests
-and then `signoff run` on each configuration in `signoff/`.
+and then `signoff run` on each configuration in `signoff/`. On a clean clone of
+revision 86150e8 with nothing else on the machine it took 62 minutes on eight
+cores, the last 40 of them the decisions run at slow.
 
 ## Layout of the repository
 
