@@ -75,9 +75,9 @@ xrun_s run_s_n run_s vdd 0 sg13g2_inv_1
 xrun_r run_r_n run_r vdd 0 sg13g2_inv_1
 
 * The kit-cell logic stops with "timestep too small" at chgtol 1e-15 and above. reltol 1e-3
-* gave the same decisions and done within 0.3 % of reltol 1e-4 at tt and slow, at less than
-* half the CPU time. At fast it stops at the reset's release, and the command runs it again
-* at reltol 1e-4.
+* gave the same decisions as reltol 1e-4 at tt, slow and at 0.4 V, with done within 0.3 %
+* at tt and slow and 0.7 % at 0.4 V, at about half the CPU time. At fast it stops at the
+* reference's first edge, and the command runs it again at reltol 1e-4.
 .option method=gear maxord=2 reltol=1e-3 chgtol=1e-16 vntol=1e-4 klu
 
 .control
