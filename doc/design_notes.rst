@@ -1204,21 +1204,21 @@ iterations for 18,500 accepted points, so the bench now runs at reltol 1e-3.
 On this circuit that gave the same decisions at tt, slow, tt, 0.4 V and ff,
 0.4 V, with done's lag at the delta-sigma wrap within 0.3 % at tt and slow
 (33.3 ns and 3.776 µs) and within 0.7 % at 0.4 V (213.1 and 28.7 ns), in
-19.4, 43.2, 21.2 and 19.3 CPU-minutes. On the previous circuit
-it failed at tt and at ff, 0.4 V exactly as in the table, in 17.3 and 15.5
-CPU-minutes. An abstol of 1e-11 saved another third at slow but moved done's
-lag at a SAR park by 2.4 %, and a vntol of 1e-3 saved nothing.
+19.4, 43.2, 21.2 and 19.3 CPU-minutes. On the previous circuit it failed at
+tt and at ff, 0.4 V exactly as in the table, in 17.3 and 15.5 CPU-minutes. An
+abstol of 1e-11 saved another third at slow but moved done's lag at a SAR
+park by 2.4 %, and a vntol of 1e-3 saved nothing.
 
 At fast, reltol 1e-3 failed the sign-off run of revision a6513cb: the run
 stopped with "timestep too small" at 12.0 µs, the reference's first edge,
 and the rerun with the cap halved to 50 ns stopped at 4.0 µs, where the
 reset is released. The same edges went through at reltol 1e-4 in the runs of
 the table, so the command now runs a stopped run once more at reltol 1e-4
-with the same 100 ns cap instead of halving the cap. At fast that rerun gave no wrong decision, done 4.70 ns
-after ``ahead`` at the delta-sigma wrap and 6.89 ns at the park, in 31.7
-CPU-minutes after the 1.3 of the stopped run (92,314 iterations, 22,802
-accepted and 8,761 rejected points), by hand with the header and netlist of
-the sign-off run.
+with the same 100 ns cap instead of halving the cap. At fast that rerun gave
+no wrong decision, done 4.70 ns after ``ahead`` at the delta-sigma wrap and
+6.89 ns at the park, in 31.7 CPU-minutes after the 1.3 of the stopped run
+(92,314 iterations, 22,802 accepted and 8,761 rejected points), by hand with
+the header and netlist of the sign-off run.
 
 The whole-circuit benches were run again on this circuit, schematic and
 without mismatch, with eight to twenty processes on the machine. The
